@@ -1,0 +1,28 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all packages sim test check pending
+
+all: check
+
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+sim: packages
+	signoff sim signoff/ovamix.toml sync --corner tt --samples 0 -j $(JOBS)
+
+test: packages
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on PASS and on OPEN, where every failing item is listed in signoff/pending
+check: test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

@@ -1,0 +1,61 @@
+offset: whole ovamix with the rf idle, hold nodes preset to plus and minus d
+.include ../cells/ovamix.spice
+
+.param flo=2.45e9
+* a preset step lets the fit find the time constant of an offset near zero
+.param step=5m
+.param sign=1
+
+vsupply vdd 0 {vdd}
+
+* clock, 25 ps edges behind 100 ohm
+vckp ckpsource 0 pulse(0 {vdd} 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
+vckn cknsource 0 pulse({vdd} 0 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
+rckp ckpsource ckp 100
+rckn cknsource ckn 100
+
+* idle rf source, 500 ohm each leg at 0 V
+rrfp rfp 0 500
+rrfn rfn 0 500
+
+* bias
+ibias vdd ibias 20u
+rbias vdd ibias 10meg
+
+xdut ckp ckn rfp rfn ibias ifip ifin ifqp ifqn vdd 0 ovamix
+
+* next stage
+cifip ifip 0 1p
+cifin ifin 0 1p
+cifqp ifqp 0 1p
+cifqn ifqn 0 1p
+rifi ifip ifin 1meg
+rifq ifqp ifqn 1meg
+
+.ic v(xdut.hip)={sign*step/2} v(xdut.hin)={-sign*step/2}
+.ic v(xdut.hqp)={sign*step/2} v(xdut.hqn)={-sign*step/2}
+* the divider has no reset, so it starts from i = q = 0 with ckp low
+.ic v(xdut.xdivider.xmaster.s)={vdd} v(xdut.xdivider.xmaster.sb)=0 v(xdut.xdivider.xslave.s)={vdd} v(xdut.xdivider.xslave.sb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.hip) v(xdut.hin) v(xdut.hqp) v(xdut.hqn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xcore.lo0)
+foreach sign 1 -1
+  alterparam sign = $sign
+  reset
+  tran 1p 24.5n 0 2p
+  let hi = v(xdut.hip) - v(xdut.hin)
+  let hq = v(xdut.hqp) - v(xdut.hqn)
+  let oi = v(ifip) - v(ifin)
+  let oq = v(ifqp) - v(ifqn)
+  let lo0 = v(xdut.xcore.lo0)
+  if $sign > 0
+    wrdata offset_plus.txt hi hq oi oq lo0
+  else
+    wrdata offset_minus.txt hi hq oi oq lo0
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation before any design work. Each finding is listed with its failing case, its severity, the fix taken, and the bench or test that covers it. A finding marked pending has its fix in the netlists but is not yet shown by a run at every corner, or its part is not built yet; the signoff pending list carries the open items.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With 100 kohm across each output pair, the OTA's DC gain into its loads is 32 to 50 and the filter gives 16.0 to 16.8 dB at the outputs, below the 16.5 dB of the main function.
+     - serious
+     - The next stage is 1 Mohm across the pair and 1 pF per output, the CMFB sense resistors are 1 Mohm or more, and the OTA is sized for 50 dB into its loads.
+     - ota.loop_gain_db, sync.filter_gain_db, rows function_tt and function
+   * - DR2
+     - A complement made one inverter after its true output shrinks two of the four non-overlap gaps by 15 to 45 ps, so the I and Q switches overlap at tt and ff_cold.
+     - serious
+     - True and complement outputs come from latch nodes switched at the same instant, through matched buffers.
+     - sync.lo_gap_ps (row lo_overlap); the sf and fs crossing run is pending
+   * - DR3
+     - With the Q switches wired like the I switches, Z(phi + 90) = -j Z(phi) and the wanted-sideband gain reads the mismatch floor, about 30 dB low.
+     - serious
+     - The switch wiring follows the phase table (lo90 joins rfp to hqn, lo270 joins rfp to hqp).
+     - sync.conv_gain_db, sync.image_db, the swapped-sign measurement test, the planted fault swapped_q_pair
+   * - DR4
+     - About 50 fF on each RF leg carries part of the previous window's hold voltage into the next window and costs 0.9 to 1.5 dB that the budget and the model missed.
+     - serious
+     - A budget line for the carried charge; 8 um switches and an RF node held near 30 fF. The model takes this capacitance from the extracted core.
+     - sync.conv_gain_db; the model and the drawn core are pending (row model_agreement)
+   * - DR5
+     - If the pulse-starting NOR input drives the supply-side PMOS in some gates and the output-side PMOS in others, the window centres of I and Q shift by 2 to 5 ps.
+     - serious
+     - In every NOR gate the input whose falling edge starts the pulse drives the PMOS next to the output.
+     - sync.iq_phase_err_deg; model.irr_db is pending
+   * - DR6
+     - At ss_cold a CMFB error pair at vdd/2 has no headroom, the outputs go to a rail, and a settling time measured to the final value still passes.
+     - serious
+     - The sensed common mode and the vdd/2 reference are both divided to about vdd/6 before a PMOS error pair; settle_ns runs until the output common mode is within 30 mV of vdd/2 and stays there.
+     - ota.pm_cm_deg, startup.settle_ns
+   * - DR7
+     - A frozen clock at the first operating point connects only one channel, and 35 to 90 cycles cover under a time constant, so the offset bench reads 5 to 25 % of the settled offset.
+     - serious
+     - Both channels' hold nodes are preset with .ic, without uic, and the settled value is fitted (see the second review, case 1).
+     - offset.offset_i_mv, offset.offset_q_mv; the ten-time-constant comparison and the mis-sized input device run are pending
+   * - DR8
+     - The filter output has two nearly equal poles, so 60 cycles leave 92 % of a preset error and a fit of the output returns the preset.
+     - serious
+     - chain_gain_db is the fitted hold value times the filter gain from the first operating point; the fit fails outside its residual and time-constant bands.
+     - sync.chain_gain_db, the measurement tests; the ten-time-constant comparison is pending
+   * - DR9
+     - The phase row judges the mean plus 3 sigma of 20 samples, and a budget of 2.99 degrees fails about half the seeds.
+     - serious
+     - 0.75 ps of random window-centre skew and 0.3 degrees systematic at tt, 2.3 degrees in all. The signed mismatch rows carry the negative limit as a min.
+     - row iq_phase_error
+   * - DR10
+     - Image rejection budgeted with the tt phase error gives 27.4 dB at ss_hot.
+     - serious
+     - The phase is budgeted at ss_hot (3.6 degrees), the gain error is derived from the resistor ratio and window width, and the model runs its own short mismatch set at each corner.
+     - model.irr_db, pending with the model
+   * - DR11
+     - Final drivers the size of the kit's 16x inverter put the shaper near 2.0 mW, which the power budget had low.
+     - minor
+     - The budget was revised to 3.3 mW in all, with a 0.7 mW margin listed as a risk.
+     - row power
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The LO's own offset builds up through the 53 ns sampler and the filter, so 30 cycles show 2.3 % of it; 9 mV from the OTA plus 5 mV from the LO reads 9.1 mV and passes the 12 mV limit.
+     - serious
+     - The offset bench presets both channels to plus and minus a few millivolts, fits the time constant from their difference and the settled hold offset from their sum over 60 cycles, and adds the OTA's output offset over the filter gain from the first operating point.
+     - offset.offset_i_mv, offset.offset_q_mv, the offset measurement tests
+   * - R2
+     - No figure reports the filter's pole; a Cf of 0.5 pF in place of 0.1 pF moves it to 0.64 MHz and every row still passes.
+     - serious
+     - The ota bench runs .ac from the hold pair to the filter outputs, and the project's own rows hold each channel's gain and pole to bands around 20 dB and 3.2 MHz at every corner.
+     - ota.filter_gain_i_db, ota.filter_gain_q_db, ota.filter_pole_i_mhz, ota.filter_pole_q_mhz
+   * - R3
+     - With a static LO one channel floats, its OTA inputs rise to the output common mode, and the OTA is judged at a bias that clocked operation never has.
+     - serious
+     - The ota bench feeds each filter input from 0 V through 1.5 kohm per side, the clocked sampler's average resistance, and the startup bench ties each hold node to 0 V through 1.5 kohm. Both channels are judged.
+     - ota.pm_dm_deg, ota.pm_cm_deg, startup.settle_ns
+   * - R4
+     - The model agreement row has only a max, so a model 1.5 dB below the transistors passes if gain_error_db is read as model minus transistors.
+     - serious
+     - gain_error_db is defined as the magnitude of the difference between the model's and the extracted core's conversion gain, and is tested with both signs.
+     - model.gain_error_db, pending with the model

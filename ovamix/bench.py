@@ -1,0 +1,191 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .clock import duty_cycles, phase_gaps
+from .measure import (
+    analyse_hold,
+    analyse_offset,
+    average_power,
+    filter_gain,
+    phase_margin,
+    pole_frequency,
+    quadrature,
+    settle_time,
+)
+from .waveform import MeasurementError, read_wrdata
+
+rf_phases = (0, 90, 180, 270)
+
+# with a 50 % lo every window joins an I and a Q capacitor through the rf node, so the
+# half chain settles in a few ns, far faster than the quarter chain
+half_duty_tau_band = (1e-9, 110e-9)
+lo_phases = ["lo0", "lo90", "lo180", "lo270"]
+
+
+def db(ratio: float) -> float:
+    return 20 * np.log10(ratio)
+
+
+def sync(folder: Path):
+    waveforms = {phase: read_wrdata(folder / f"sync_{phase}.txt", "time") for phase in rf_phases}
+    hold = analyse_hold(waveforms, ["hi", "hq"])
+    i, q = hold.settled["hi"], hold.settled["hq"]
+    hold_result = quadrature(i, q)
+
+    # filter gains from the first rows
+    def first(name):
+        return [waveforms[phase].real(name)[0] for phase in rf_phases]
+
+    gain_i = filter_gain(first("hi"), first("oi"), "I filter")
+    gain_q = filter_gain(first("hq"), first("oq"), "Q filter")
+    chain_result = quadrature(gain_i * i, gain_q * q)
+
+    # clock phases
+    duties, gaps = [], []
+    for phase, run in zip(rf_phases, hold.sampled):
+        duties.append(duty_cycles(waveforms[phase], lo_phases, run.edges))
+        gaps += [np.min(gap) for gap in phase_gaps(waveforms[phase], lo_phases, run.edges).values()]
+
+    # supply power
+    power = average_power(waveforms[0], "psupply", hold.sampled[0].edges)
+    if not power > 0:
+        raise MeasurementError(f"psupply averages {1e3 * power:.3f} mW, expected positive")
+
+    tau = max(hold.tau.values())
+    notes = [
+        f"tau I {1e9 * hold.tau['hi']:.2f} ns, Q {1e9 * hold.tau['hq']:.2f} ns",
+        f"misfit I {100 * hold.residual['hi']:.4f} %, Q {100 * hold.residual['hq']:.4f} % of the rf",
+        f"filter gain I {gain_i:.4f}, Q {gain_q:.4f}; rf amplitude {1e3 * np.mean(hold.amplitude):.3f} mV",
+    ]
+    if hold_result.swapped:
+        notes.append("warning: image gain exceeds wanted gain, I and Q signs are swapped")
+    figures = {
+        "conv_gain_db": db(hold_result.wanted),
+        "image_db": db(hold_result.wanted / hold_result.image),
+        "iq_phase_err_deg": hold_result.phase_error_deg,
+        "iq_gain_err_db": hold_result.gain_error_db,
+        "tau_ns": 1e9 * tau,
+        "bandwidth_mhz": 1e-6 / (2 * np.pi * tau),
+        "filter_gain_db": db(min(abs(gain_i), abs(gain_q))),
+        "chain_gain_db": db(chain_result.wanted),
+        "duty": float(np.mean(np.concatenate(duties))),
+        "lo_gap_ps": 1e12 * min(gaps),
+        "power_mw": 1e3 * power,
+    }
+    return figures, notes
+
+
+def improve(folder: Path):
+    waveforms = {phase: read_wrdata(folder / f"improve_{phase}.txt", "time") for phase in rf_phases}
+    holds = {
+        "quarter": analyse_hold(waveforms, ["hi_quarter", "hq_quarter"]),
+        "half": analyse_hold(waveforms, ["hi_half", "hq_half"], band=half_duty_tau_band),
+    }
+    results = {name: quadrature(hold.settled[f"hi_{name}"], hold.settled[f"hq_{name}"]) for name, hold in holds.items()}
+
+    notes = [f"tau {name} {1e9 * hold.tau[f'hi_{name}']:.2f} ns" for name, hold in holds.items()]
+    for name, result in results.items():
+        if result.swapped:
+            notes.append(f"warning: image gain exceeds wanted gain in the {name} duty chain, I and Q signs are swapped")
+    figures = {
+        "conv_gain_quarter_db": db(results["quarter"].wanted),
+        "conv_gain_half_db": db(results["half"].wanted),
+        "improvement_db": db(results["quarter"].wanted / results["half"].wanted),
+    }
+    return figures, notes
+
+
+def offset(folder: Path):
+    plus = read_wrdata(folder / "offset_plus.txt", "time")
+    minus = read_wrdata(folder / "offset_minus.txt", "time")
+    results = {channel: analyse_offset(plus, minus, f"h{channel}", f"o{channel}") for channel in "iq"}
+
+    notes = [
+        f"{channel.upper()}: preset {1e3 * result.preset:.3f} mV, tau {1e9 * result.tau:.2f} ns, "
+        f"filter gain {result.gain:.4f}, output offset {1e3 * result.output_offset:.3f} mV, "
+        f"drift {1e6 * result.drift:.2f} uV"
+        for channel, result in results.items()
+    ]
+    figures = {f"offset_{channel}_mv": 1e3 * result.input_offset for channel, result in results.items()}
+    figures |= {f"offset_lo_{channel}_mv": 1e3 * result.hold_offset for channel, result in results.items()}
+    return figures, notes
+
+
+def ota(folder: Path):
+    waveform = read_wrdata(folder / "ota.txt", "frequency")
+    frequency = waveform.scale
+    if not frequency[0] > 0:
+        raise MeasurementError(f"ota.txt: lowest frequency {frequency[0]:.3g} Hz")
+
+    margins = {
+        name: phase_margin(frequency, waveform.complex(name), name) for name in ("tdm_i", "tdm_q", "tcm_i", "tcm_q")
+    }
+    loop_gain = {name: abs(waveform.complex(name)[0]) for name in ("tdm_i", "tdm_q")}
+    response = {channel: waveform.complex(f"hfilter_{channel}") for channel in "iq"}
+
+    notes = [", ".join(f"{name} margin {margin:.2f} deg" for name, margin in margins.items())]
+    figures = {
+        "pm_dm_deg": min(margins["tdm_i"], margins["tdm_q"]),
+        "pm_cm_deg": min(margins["tcm_i"], margins["tcm_q"]),
+        "loop_gain_db": db(min(loop_gain.values())),
+    }
+    for channel in "iq":
+        figures[f"filter_gain_{channel}_db"] = db(abs(response[channel][0]))
+    for channel in "iq":
+        figures[f"filter_pole_{channel}_mhz"] = 1e-6 * pole_frequency(
+            frequency, response[channel], f"hfilter_{channel}"
+        )
+    return figures, notes
+
+
+def startup(folder: Path):
+    waveform = read_wrdata(folder / "startup.txt", "time")
+    common_modes = {name: waveform.real(name) for name in ("cmi", "cmq")}
+    settle = settle_time(waveform.scale, waveform.real("vsupply"), common_modes)
+
+    notes = []
+    if settle < 0:
+        notes.append("common mode settled before the supply reached 90 %")
+    return {"settle_ns": 1e9 * settle}, notes
+
+
+benches = {"sync": sync, "improve": improve, "offset": offset, "ota": ota, "startup": startup}
+
+
+def plain(value: float) -> str:
+    return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+
+
+def main(arguments=None) -> int:
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in benches:
+        print(f"usage: python3 -m ovamix.bench {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    name = arguments[0]
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            figures, notes = benches[name](Path(folder))
+        for figure, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasurementError(f"{figure} is {value}")
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"{name}: {note}", file=sys.stderr)
+    for figure, value in figures.items():
+        print(f"{figure} = {plain(float(value))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,7 +24,7 @@ First review
      - A complement made one inverter after its true output shrinks two of the four non-overlap gaps by 15 to 45 ps, so the I and Q switches overlap at tt and ff_cold.
      - serious
      - True and complement outputs come from latch nodes switched at the same instant, through matched buffers.
-     - sync.lo_gap_ps (row lo_overlap); the sf and fs crossing run is pending
+     - sync.lo_gap_ps (row lo_overlap), met at tt and missed at ff_cold, where the shaper's own gap closes; the skew grows at the ss corners and the sf and fs crossing run is pending
    * - DR3
      - With the Q switches wired like the I switches, Z(phi + 90) = -j Z(phi) and the wanted-sideband gain reads the mismatch floor, about 30 dB low.
      - serious
@@ -59,7 +59,7 @@ First review
      - The phase row judges the mean plus 3 sigma of 20 samples, and a budget of 2.99 degrees fails about half the seeds.
      - serious
      - 0.75 ps of random window-centre skew and 0.3 degrees systematic at tt, 2.3 degrees in all. The signed mismatch rows carry the negative limit as a min.
-     - row iq_phase_error
+     - row iq_phase_error, still missed on the first-cut divider and shaper and pending
    * - DR10
      - Image rejection budgeted with the tt phase error gives 27.4 dB at ss_hot.
      - serious

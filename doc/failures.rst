@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while designing, its cause and the fix. Figures are from schematic runs at the corner named.
+Each note gives a failure met while designing, its cause and the fix. The figures of the block notes come from plain ngspice block benches run on the schematic while designing, outside CI, at the corner named; those of the bench notes name their run.
 
 Divider
 -------
@@ -52,7 +52,7 @@ Benches
 -------
 
 Hold fit blind to charge carried between I and Q
-   The first sync measurement fitted each channel with its own exponential. The RF nodes carry charge from one window into the next, which couples I and Q as a slow rotation, so the two traces are not pure exponentials and the fit extrapolated 0.08 dB low at tt (Q settled value off by 4 % of the RF amplitude). The hold voltages are now fitted as a linear map from one LO cycle to the next, shared by I and Q, whose fixed point is the settled value. Against a 450 ns run at tt (about ten time constants) it reads 0.05 dB high.
+   The first sync measurement fitted each channel with its own exponential. The RF nodes carry charge from one window into the next, which couples I and Q as a slow rotation, so the two traces are not pure exponentials and the fit extrapolated a Q settled value 4 % of the RF amplitude away from the long run's. The hold voltages are now fitted as a linear map from one LO cycle to the next, shared by I and Q, whose fixed point is the settled value. Against a 450 ns sync run at tt for RF phases 0 and 90 (about ten time constants, on an earlier draft of the divider and shaper, schematic) it reads 0.05 dB high, where the exponential fit read 0.08 dB low.
 
 50 % chain does not settle as one exponential
    With a 50 % LO every window joins an I and a Q capacitor through an RF node, so the half-duty chain's hold voltages have a fast coupled mode of about 6 ns and the single-exponential fit failed its time-constant band. The cycle map above fits both chains, with a band of its own for the 50 % chain.

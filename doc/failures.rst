@@ -24,6 +24,9 @@ Pulse shaper
 Pulse width set by a race inside the driver
    The width is set by the NOR's series-PMOS rise, about 50 ps, into slow internal driver nodes, and the second driver node peaks at only 1.07 V. The width therefore swings with corner and mismatch, the pulses vanish at the ss corners and adjacent phases overlap at ff_cold. A stronger second stage only moved the same sensitivity into the NOR. Not fixed yet; a chain whose inner edges are far shorter than the 85 ps pulse is estimated at 0.5 to 0.8 mW more, which the 4 mW budget does not hold, so the fix needs a revised power split.
 
+Window-centre skew under mismatch
+   An 8-seed block bench at tt gave 1.75 ps of window-centre skew one sigma, and the sync bench's 20-sample run gives an I/Q phase error over the 3 degree limit. The latch keepers, the NOR's NMOS devices and the first driver stage are near minimum size, and the skew is more than twice the 0.75 ps budget. Not fixed yet; the devices that set the pulse edges must grow, and the revised power split of the pulse width fix has to pay for that too.
+
 Channel filter
 --------------
 

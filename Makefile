@@ -15,8 +15,11 @@ sim: packages
 test: packages
 	$(PYTHON) -m pytest -q tests
 
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixcore.py
+
 # signoff exits 0 on PASS and on OPEN, where every failing item is listed in signoff/pending
-check: test
+check: test gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

@@ -91,6 +91,7 @@ BAR = 300
 RAIL = (-1720, -880)
 TAP = (-1800, -800)
 STUB = 410
+SHIELD = 2
 
 
 def active_width(fingers):
@@ -215,8 +216,9 @@ for pin in pins:
         spans[pin["net"]] = (min(low, pin["x"]), max(high, pin["x"]))
 gates = {d[2] for row, d, x, m in placements if d[3] in hold_nets}
 rank = {net: 0 if net in RF else 1 if net in gates else 2 for net in spans}
+crossing = sorted(net for net, (low, high) in spans.items() if net not in RF and low < 0 < high)
 tracks, track_y = [], {}
-for net in sorted(spans, key=lambda n: (rank[n], spans[n][0])):
+for net in sorted(set(spans) - set(crossing), key=lambda n: (rank[n], spans[n][0])):
     low, high = spans[net][0] - 250, spans[net][1] + 250
     index = next((k for k, used in enumerate(tracks)
                   if all(high + 210 <= a or b + 210 <= low for a, b in used)), len(tracks))
@@ -224,7 +226,17 @@ for net in sorted(spans, key=lambda n: (rank[n], spans[n][0])):
         tracks.append([])
     tracks[index].append((low, high))
     track_y[net] = channel_bottom + 100 + STUB * index
-p_top = channel_bottom + STUB * len(tracks) + 400 + BAR + 600 + p_height
+
+# The driver outputs that cross the axis share one length and sit between grounded shields,
+# so that each carries the same wire load and no phase gets a head start.
+common = (min(spans[net][0] for net in crossing), max(spans[net][1] for net in crossing))
+shields = []
+for k, net in enumerate(crossing):
+    shields.append(channel_bottom + 100 + STUB * (len(tracks) + SHIELD * 2 * k))
+    track_y[net] = shields[-1] + SHIELD * STUB
+    spans[net] = common
+shields.append(channel_bottom + 100 + STUB * (len(tracks) + SHIELD * 2 * len(crossing)))
+p_top = shields[-1] + STUB + 300 + BAR + 600 + p_height
 for pin in pins:
     if pin["row"] == "p":
         pin["y"] = p_top - pin["y"]
@@ -251,6 +263,13 @@ for pin in pins:
 for net, (low, high) in spans.items():
     extra = max(150, (800 - high + low) // 2)
     rect("m3", low - extra, track_y[net] - 100, high + extra, track_y[net] + 100)
+for y in shields:
+    rect("m3", left + 300, y - 100, right - 300, y + 100)
+for x in (left + 500, right - 500):
+    rect("via1", x - 95, sum(RAIL) // 2 - 95, x + 95, sum(RAIL) // 2 + 95)
+    rect("m2", x - 100, sum(RAIL) // 2 - 150, x + 100, shields[-1] + 150)
+    for y in shields:
+        rect("via2", x - 95, y - 95, x + 95, y + 95)
 
 # rails with substrate and well ties
 rect("m1", left, RAIL[0], right, RAIL[1])

@@ -33,12 +33,4 @@ xcq5 hqn hqp cap_cmim w=38.5u l=38.5u
 xcq6 hqn hqp cap_cmim w=38.5u l=38.5u
 xcq7 hqn hqp cap_cmim w=38.5u l=38.5u
 xcq8 hqn hqp cap_cmim w=38.5u l=38.5u
-
-* estimated wire loads, removed when drawn
-cwrfp rfp vss 5f
-cwrfn rfn vss 5f
-cwhip hip vss 10f
-cwhin hin vss 10f
-cwhqp hqp vss 10f
-cwhqn hqn vss 10f
 .ends switchquad

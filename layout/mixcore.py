@@ -28,28 +28,28 @@ def switch_pair(lo, legs, size):
     return [{"n": ("n", rf, lo, hold) + size} for rf, hold in legs]
 
 
-SWITCH = (4, 2)
-NOR_PMOS, NOR_NMOS = (10, 4), (4, 2)
-DRIVER = [(1.5, 1, 3, 1), (4, 2, 8, 4)]
-UNIT = 70
+SWITCH = (8, 4)
+NOR_PMOS, NOR_START, NOR_STOP = (3.5, 1), (0.37, 1), (1.53, 1)
+DRIVER = [(1, 1, 2.1, 1), (2.7, 2, 4.2, 2), (6, 4, 9.3, 4), (8.4, 8, 19, 8)]
+UNIT = 38.5
 
 # columns from the axis outward, the q side drawn as the mirror image of the i side
 I_SIDE = (switch_pair("lo0", [("rfp", "hip"), ("rfn", "hin")], SWITCH)
           + switch_pair("lo180", [("rfp", "hin"), ("rfn", "hip")], SWITCH)
-          + nor2("g0", "dib", "dq", "lo0", NOR_PMOS, NOR_NMOS, NOR_NMOS)
-          + nor2("g180", "di", "dqb", "lo180", NOR_PMOS, NOR_NMOS, NOR_NMOS)
-          + driver("ib", "dib", DRIVER)
-          + driver("i", "di", DRIVER))
+          + nor2("g0", "ib", "q", "n0", NOR_PMOS, NOR_START, NOR_STOP)
+          + driver("n0", "lo0", DRIVER)
+          + nor2("g180", "i", "qb", "n180", NOR_PMOS, NOR_START, NOR_STOP)
+          + driver("n180", "lo180", DRIVER))
 Q_SIDE = (switch_pair("lo90", [("rfp", "hqn"), ("rfn", "hqp")], SWITCH)
           + switch_pair("lo270", [("rfp", "hqp"), ("rfn", "hqn")], SWITCH)
-          + nor2("g90", "dqb", "dib", "lo90", NOR_PMOS, NOR_NMOS, NOR_NMOS)
-          + nor2("g270", "dq", "di", "lo270", NOR_PMOS, NOR_NMOS, NOR_NMOS)
-          + driver("qb", "dqb", DRIVER)
-          + driver("q", "dq", DRIVER))
+          + nor2("g90", "qb", "ib", "n90", NOR_PMOS, NOR_START, NOR_STOP)
+          + driver("n90", "lo90", DRIVER)
+          + nor2("g270", "q", "i", "n270", NOR_PMOS, NOR_START, NOR_STOP)
+          + driver("n270", "lo270", DRIVER))
 
 # hold capacitor units (top plate, bottom plate), the first nearest the core
-I_CAPS = [("hip", "hin"), ("hin", "hip")]
-Q_CAPS = [("hqn", "hqp"), ("hqp", "hqn")]
+I_CAPS = [("hip", "hin"), ("hin", "hip")] * 4
+Q_CAPS = [("hqn", "hqp"), ("hqp", "hqn")] * 4
 HOLD_TRACKS = [("hip", "hqn"), ("hin", "hqp")]
 RF = ["rfp", "rfn"]
 PORTS = ["i", "ib", "q", "qb"] + RF
@@ -75,7 +75,7 @@ def rect(name, x0, y0, x1, y1, trans=db.Trans()):
 def pcell(name, params, trans):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
+        raise ValueError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
     top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
@@ -84,13 +84,15 @@ def label(pin_layer, x, y, text):
     top.shapes(layer[pin_layer]).insert(db.Text(text, db.Trans(x, y)))
 
 
-# device geometry in nm, drawn with its channel side up and its gate contact on the left
+# device geometry in nm, drawn with its channel side up and its gate contact on the left;
+# the drain and source bars reach past the last strip to leave room for two stubs
 PITCH = 510
 GATE_PAD = (-410, -110)
 BAR = 300
 RAIL = (-1720, -880)
 TAP = (-1800, -800)
 STUB = 410
+REACH = 500
 SHIELD = 2
 
 
@@ -114,10 +116,10 @@ def device_pins(device, rail):
     strips = [(k * PITCH + 70, k * PITCH + 230) for k in range(fingers + 1)]
     pins = [(gate, -260, -260, finger + 330)]
     low, high = widened(strips[1::2])
-    pins.append((drain, low + 100, high - 100, finger + 600 + BAR // 2))
+    pins.append((drain, low + 150, high + REACH - 150, finger + 600 + BAR // 2))
     if source != rail:
         low, high = widened(strips[0::2])
-        pins.append((source, low + 100, high - 100, -500 + BAR // 2))
+        pins.append((source, low + 150, high + REACH - 150, -500 + BAR // 2))
     return pins
 
 
@@ -141,16 +143,16 @@ def draw_device(device, trans, rail):
     for x0, x1 in strips[1::2]:
         rect("m1", x0, finger - 100, x1, finger + 600 + BAR, trans)
     low, high = widened(strips[1::2])
-    rect("m1", low, finger + 600, high, finger + 600 + BAR, trans)
+    rect("m1", low, finger + 600, high + REACH, finger + 600 + BAR, trans)
     for x0, x1 in strips[0::2]:
         rect("m1", x0, RAIL[1] - 20 if source == rail else -500, x1, 100, trans)
     if source != rail:
         low, high = widened(strips[0::2])
-        rect("m1", low, -500, high, -500 + BAR, trans)
+        rect("m1", low, -500, high + REACH, -500 + BAR, trans)
 
 
 # placement: columns from the axis outward, n row at y = 0, p row flipped above the channel
-GAP = 600
+GAP = 2 * REACH + 600
 
 
 def origins(columns):
@@ -158,7 +160,7 @@ def origins(columns):
     for column in columns:
         width = max(active_width(device[5]) for device in column.values())
         result.append(edge - width)
-        edge -= width + 600 - GATE_PAD[0]
+        edge -= width + REACH + 300 - GATE_PAD[0]
     return result
 
 
@@ -186,9 +188,15 @@ for row, device, x, mirror in placements:
             extent = (channel_bottom, 10 ** 9)
         else:
             extent = (y - 150, 10 ** 9)
-        pins.append({"net": net, "low": xs[0], "high": xs[1], "y": y, "row": row, "extent": extent})
+        pins.append({"net": net, "low": xs[0], "high": xs[1], "y": y, "row": row, "extent": extent,
+                     "step": sign})
 
-# a metal2 stub from each pin; stubs of different nets keep apart wherever their heights overlap
+# a metal2 stub from each pin, packed from the gate side, and the same for its mirror image;
+# stubs of different nets keep apart wherever their heights overlap
+half = len(pins) // 2
+pairs = list(zip(pins[:half], pins[half:]))
+if any((a["row"], a["y"], a["low"], a["high"]) != (b["row"], b["y"], -b["high"], -b["low"]) for a, b in pairs):
+    raise ValueError("the q side must be the mirror image of the i side")
 placed = []
 
 
@@ -199,36 +207,46 @@ def free(net, x, extent):
     return True
 
 
-for pin in sorted(pins, key=lambda p: (p["high"] - p["low"], abs(p["low"]))):
-    middle = (pin["low"] + pin["high"]) // 2
+for pin, image in sorted(pairs, key=lambda pair: (pair[0]["high"] - pair[0]["low"], -pair[0]["high"])):
     same = [ox for other, ox, _ in placed if other == pin["net"] and pin["low"] <= ox <= pin["high"]]
-    candidates = same + sorted(range(pin["low"], pin["high"] + 1, 10), key=lambda x: abs(x - middle))
-    pin["x"] = next((x for x in candidates if free(pin["net"], x, pin["extent"])), None)
-    if pin["x"] is None:
-        raise SystemExit(f"no room for a stub of {pin['net']} near x = {middle / 1000} um")
-    placed.append((pin["net"], pin["x"], pin["extent"]))
+    for x in same + list(range(-(-pin["low"] // 10) * 10, pin["high"] + 1, 10)):
+        if free(pin["net"], x, pin["extent"]):
+            placed.append((pin["net"], x, pin["extent"]))
+            if free(image["net"], -x, image["extent"]):
+                break
+            placed.pop()
+    else:
+        raise ValueError(f"no room for a stub of {pin['net']} near x = {pin['low'] / 1000} um")
+    placed.append((image["net"], -x, image["extent"]))
+    pin["x"], image["x"] = x, -x
 
-# channel tracks in metal3, the switches' nets nearest the n row
+# channel tracks in metal3, the switches' nets nearest the n row, each net level with its image
 spans = {}
 for pin in pins:
     if pin["net"] not in hold_nets:
         low, high = spans.get(pin["net"], (pin["x"], pin["x"]))
         spans[pin["net"]] = (min(low, pin["x"]), max(high, pin["x"]))
+twin = {a["net"]: b["net"] for a, b in pairs}
 gates = {d[2] for row, d, x, m in placements if d[3] in hold_nets}
 rank = {net: 0 if net in RF else 1 if net in gates else 2 for net in spans}
 crossing = sorted(net for net, (low, high) in spans.items() if net not in RF and low < 0 < high)
 tracks, track_y = [], {}
 for net in sorted(set(spans) - set(crossing), key=lambda n: (rank[n], spans[n][0])):
-    low, high = spans[net][0] - 250, spans[net][1] + 250
-    index = next((k for k, used in enumerate(tracks)
-                  if all(high + 210 <= a or b + 210 <= low for a, b in used)), len(tracks))
+    if net in track_y:
+        continue
+    group = {net, twin.get(net, net)}
+    index = 0
+    while index < len(tracks) and not all(
+            spans[n][1] + 710 <= a or b + 710 <= spans[n][0] for n in group for a, b in tracks[index]):
+        index += 1
     if index == len(tracks):
         tracks.append([])
-    tracks[index].append((low, high))
-    track_y[net] = channel_bottom + 100 + STUB * index
+    for n in group:
+        tracks[index].append(spans[n])
+        track_y[n] = channel_bottom + 100 + STUB * index
 
-# The driver outputs that cross the axis share one length and sit between grounded shields,
-# so that each carries the same wire load and no phase gets a head start.
+# The nets that cross the axis share one length and sit between grounded shields, so that
+# each carries the same wire load and no phase gets a head start.
 common = (min(spans[net][0] for net in crossing), max(spans[net][1] for net in crossing))
 shields = []
 for k, net in enumerate(crossing):
@@ -311,7 +329,7 @@ for net in PORTS:
 for net in sorted(gates):
     top.shapes(layer["m3text"]).insert(db.Text(net, db.Trans(spans[net][0], track_y[net])))
 for net, xs in hold_span.items():
-    label("m3pin", (min(xs) + max(xs)) // 2, hold_y[net], net)
+    label("m3pin", (min(xs) + max(xs)) // 20 * 10, hold_y[net], net)
 label("m1pin", left + 500, sum(RAIL) // 2, "vss")
 label("m1pin", left + 500, p_top - sum(RAIL) // 2, "vdd")
 

@@ -192,7 +192,7 @@ for row, device, x, mirror in placements:
                      "step": sign})
 
 # a metal2 stub from each pin, packed from the gate side, and the same for its mirror image;
-# stubs of different nets keep apart wherever their heights overlap
+# stubs keep apart wherever their heights overlap, unless they are one
 half = len(pins) // 2
 pairs = list(zip(pins[:half], pins[half:]))
 if any((a["row"], a["y"], a["low"], a["high"]) != (b["row"], b["y"], -b["high"], -b["low"]) for a, b in pairs):
@@ -202,7 +202,8 @@ placed = []
 
 def free(net, x, extent):
     for other, ox, oextent in placed:
-        if other != net and abs(ox - x) < STUB and extent[0] < oextent[1] + 210 and oextent[0] < extent[1] + 210:
+        if (other, ox) != (net, x) and abs(ox - x) < STUB and extent[0] < oextent[1] + 210 \
+                and oextent[0] < extent[1] + 210:
             return False
     return True
 

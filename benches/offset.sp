@@ -1,10 +1,11 @@
-offset: whole ovamix with the rf idle, hold nodes preset to plus and minus d
+offset: whole ovamix with the rf idle, hold nodes preset in three directions
 .include ../cells/ovamix.spice
 
 .param flo=2.45e9
-* a preset step lets the fit find the time constant of an offset near zero
+* presets in three directions let the fit find the cycle map of an offset near zero
 .param step=5m
-.param sign=1
+.param signi=1
+.param signq=1
 
 vsupply vdd 0 {vdd}
 
@@ -32,29 +33,37 @@ cifqn ifqn 0 1p
 rifi ifip ifin 1meg
 rifq ifqp ifqn 1meg
 
-.ic v(xdut.hip)={sign*step/2} v(xdut.hin)={-sign*step/2}
-.ic v(xdut.hqp)={sign*step/2} v(xdut.hqn)={-sign*step/2}
-* the divider has no reset, so it starts from i = q = 0 with ckp low
-.ic v(xdut.xdivider.xmaster.s)={vdd} v(xdut.xdivider.xmaster.sb)=0 v(xdut.xdivider.xslave.s)={vdd} v(xdut.xdivider.xslave.sb)=0
+.ic v(xdut.hip)={signi*step/2} v(xdut.hin)={-signi*step/2}
+.ic v(xdut.hqp)={signq*step/2} v(xdut.hqn)={-signq*step/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.hip) v(xdut.hin) v(xdut.hqp) v(xdut.hqn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xcore.lo0)
-foreach sign 1 -1
-  alterparam sign = $sign
+save v(ckpsource) v(xdut.i)
+foreach preset plus minus cross
+  if $preset eq plus
+    alterparam signi = 1
+    alterparam signq = 1
+  end
+  if $preset eq minus
+    alterparam signi = -1
+    alterparam signq = -1
+  end
+  if $preset eq cross
+    alterparam signi = 1
+    alterparam signq = -1
+  end
   reset
-  tran 1p 24.5n 0 2p
+  tran 1p 13n 0 2p
   let hi = v(xdut.hip) - v(xdut.hin)
   let hq = v(xdut.hqp) - v(xdut.hqn)
   let oi = v(ifip) - v(ifin)
   let oq = v(ifqp) - v(ifqn)
   let lo0 = v(xdut.xcore.lo0)
-  if $sign > 0
-    wrdata offset_plus.txt hi hq oi oq lo0
-  else
-    wrdata offset_minus.txt hi hq oi oq lo0
-  end
+  let clock = v(ckpsource)
+  let divider = v(xdut.i)
+  wrdata offset_{$preset}.txt hi hq oi oq lo0 clock divider
   destroy all
 end
 .endc

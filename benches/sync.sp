@@ -5,11 +5,10 @@ sync: whole ovamix at a synchronous rf, four rf phases
 .param degree={3.14159265358979/180}
 .param amplitude=40m
 .param rfphase=0
-* preset near the settled hold voltage: estimated core gain and chain delay
+* hold preset near the settled value, for the divider state that the measurement takes as its own
 .param presetgain=0.75
-.param delaydeg=0
-.param preseti={presetgain*amplitude*cos((rfphase+45+delaydeg)*degree)}
-.param presetq={presetgain*amplitude*sin((rfphase+45+delaydeg)*degree)}
+.param preseti={presetgain*amplitude*cos((rfphase+45)*degree)}
+.param presetq={presetgain*amplitude*sin((rfphase+45)*degree)}
 
 vsupply vdd 0 {vdd}
 
@@ -41,14 +40,13 @@ rifq ifqp ifqn 1meg
 
 .ic v(xdut.hip)={preseti/2} v(xdut.hin)={-preseti/2}
 .ic v(xdut.hqp)={presetq/2} v(xdut.hqn)={-presetq/2}
-* the divider has no reset, so it starts from i = q = 0 with ckp low
-.ic v(xdut.xdivider.xmaster.s)={vdd} v(xdut.xdivider.xmaster.sb)=0 v(xdut.xdivider.xslave.s)={vdd} v(xdut.xdivider.xslave.sb)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfpsource) v(rfnsource) v(xdut.hip) v(xdut.hin) v(xdut.hqp) v(xdut.hqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 save v(xdut.xcore.lo0) v(xdut.xcore.lo90) v(xdut.xcore.lo180) v(xdut.xcore.lo270) v(vdd) i(vsupply)
+save v(ckpsource) v(xdut.i)
 foreach phase 0 90 180 270
   alterparam rfphase = $phase
   reset
@@ -63,7 +61,9 @@ foreach phase 0 90 180 270
   let lo180 = v(xdut.xcore.lo180)
   let lo270 = v(xdut.xcore.lo270)
   let psupply = -v(vdd)*i(vsupply)
-  wrdata sync_{$phase}.txt rf hi hq oi oq lo0 lo90 lo180 lo270 psupply
+  let clock = v(ckpsource)
+  let divider = v(xdut.i)
+  wrdata sync_{$phase}.txt rf hi hq oi oq lo0 lo90 lo180 lo270 psupply clock divider
   destroy all
 end
 .endc

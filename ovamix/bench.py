@@ -10,6 +10,7 @@ from .measure import (
     analyse_offset,
     average_power,
     filter_gain,
+    lo_start_time,
     phase_margin,
     pole_frequency,
     quadrature,
@@ -18,6 +19,7 @@ from .measure import (
 from .waveform import MeasurementError, read_wrdata
 
 rf_phases = (0, 90, 180, 270)
+offset_presets = ("plus", "minus", "cross")
 
 # with a 50 % lo every window joins an I and a Q capacitor through the rf node, so the
 # half chain settles in a few ns, far faster than the quarter chain
@@ -80,9 +82,10 @@ def sync(folder: Path):
 
 def improve(folder: Path):
     waveforms = {phase: read_wrdata(folder / f"improve_{phase}.txt", "time") for phase in rf_phases}
+    # each chain has its own divider, which settles in a state of its own
     holds = {
-        "quarter": analyse_hold(waveforms, ["hi_quarter", "hq_quarter"]),
-        "half": analyse_hold(waveforms, ["hi_half", "hq_half"], band=half_duty_tau_band),
+        "quarter": analyse_hold(waveforms, ["hi_quarter", "hq_quarter"], "lo0_quarter", "divider_quarter"),
+        "half": analyse_hold(waveforms, ["hi_half", "hq_half"], "lo0_half", "divider_half", half_duty_tau_band),
     }
     results = {name: quadrature(hold.settled[f"hi_{name}"], hold.settled[f"hq_{name}"]) for name, hold in holds.items()}
 
@@ -99,18 +102,16 @@ def improve(folder: Path):
 
 
 def offset(folder: Path):
-    plus = read_wrdata(folder / "offset_plus.txt", "time")
-    minus = read_wrdata(folder / "offset_minus.txt", "time")
-    results = {channel: analyse_offset(plus, minus, f"h{channel}", f"o{channel}") for channel in "iq"}
+    runs = [read_wrdata(folder / f"offset_{preset}.txt", "time") for preset in offset_presets]
+    results = analyse_offset(runs, ["hi", "hq"], ["oi", "oq"])
 
     notes = [
-        f"{channel.upper()}: preset {1e3 * result.preset:.3f} mV, tau {1e9 * result.tau:.2f} ns, "
-        f"filter gain {result.gain:.4f}, output offset {1e3 * result.output_offset:.3f} mV, "
-        f"drift {1e6 * result.drift:.2f} uV"
-        for channel, result in results.items()
+        f"{hold[1].upper()}: tau {1e9 * result.tau:.2f} ns, misfit {1e6 * result.residual:.3f} uV, "
+        f"filter gain {result.gain:.4f}, output offset {1e3 * result.output_offset:.3f} mV"
+        for hold, result in results.items()
     ]
-    figures = {f"offset_{channel}_mv": 1e3 * result.input_offset for channel, result in results.items()}
-    figures |= {f"offset_lo_{channel}_mv": 1e3 * result.hold_offset for channel, result in results.items()}
+    figures = {f"offset_{hold[1]}_mv": 1e3 * result.input_offset for hold, result in results.items()}
+    figures |= {f"offset_lo_{hold[1]}_mv": 1e3 * result.hold_offset for hold, result in results.items()}
     return figures, notes
 
 
@@ -142,6 +143,11 @@ def ota(folder: Path):
 
 
 def startup(folder: Path):
+    waveform = read_wrdata(folder / "startup_lo.txt", "time")
+    lo_start = lo_start_time(
+        waveform.scale, waveform.real("vsupply"), waveform.real("clock"), {name: waveform.real(name) for name in lo_phases}
+    )
+
     waveform = read_wrdata(folder / "startup.txt", "time")
     common_modes = {name: waveform.real(name) for name in ("cmi", "cmq")}
     settle = settle_time(waveform.scale, waveform.real("vsupply"), common_modes)
@@ -149,7 +155,7 @@ def startup(folder: Path):
     notes = []
     if settle < 0:
         notes.append("common mode settled before the supply reached 90 %")
-    return {"settle_ns": 1e9 * settle}, notes
+    return {"lo_start_ns": 1e9 * lo_start, "settle_ns": 1e9 * settle}, notes
 
 
 benches = {"sync": sync, "improve": improve, "offset": offset, "ota": ota, "startup": startup}

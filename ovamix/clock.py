@@ -105,3 +105,39 @@ def phase_gaps(waveform: Waveform, names: list[str], edges: Edges) -> dict[str, 
             )
         gaps[f"{name}-{following}"] = gap
     return gaps
+
+
+@dataclass
+class DividerState:
+    parity: int
+    delay: float
+
+    @property
+    def sign(self) -> int:
+        return -1 if self.parity else 1
+
+
+def divider_state(waveform: Waveform, clock: str, output: str, edges: Edges) -> DividerState:
+    # the divider can settle in either of two states one clock period apart, which turns
+    # I and Q over together; its state is the parity of the clock edge that launches i
+    time = waveform.scale
+    name = waveform.path.name
+    clock_rises = crossings(time, waveform.real(clock), half_swing(waveform, clock))
+    output_rises = crossings(time, waveform.real(output), half_swing(waveform, output))
+    output_rises = output_rises[output_rises >= edges.times[0] - edges.period / 2]
+    if len(clock_rises) < 2 or len(output_rises) < len(edges.times) - 1:
+        raise MeasurementError(
+            f"{name}: {len(output_rises)} {output} edges in {len(edges.times)} lo cycles, the divider is not dividing"
+        )
+
+    clock_period = np.median(np.diff(clock_rises))
+    launch = np.searchsorted(clock_rises, output_rises) - 1
+    if np.any(launch < 0):
+        raise MeasurementError(f"{name}: {output} rises before the first clock edge")
+    parities = np.unique((launch + round(clock_rises[0] / clock_period)) % 2)
+    delays = output_rises - clock_rises[launch]
+    if len(parities) != 1 or np.ptp(delays) > period_tolerance * edges.period:
+        raise MeasurementError(
+            f"{name}: {output} is launched by clock edges of both parities, the divider is in neither state"
+        )
+    return DividerState(int(parities[0]), float(np.mean(delays)))

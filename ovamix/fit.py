@@ -19,14 +19,6 @@ class Sinusoid:
 
 
 @dataclass
-class Exponential:
-    tau: float
-    initial: np.ndarray
-    settled: np.ndarray
-    residual: float
-
-
-@dataclass
 class Line:
     slope: float
     intercept: float
@@ -89,51 +81,6 @@ def fit_sinusoid(time, value, guess, span=0.02) -> Sinusoid:
     )
 
 
-def _settle_solve(traces, tau, settled_zero=False):
-    initial, settled, squares, count = [], [], 0.0, 0
-    for time, value in traces:
-        decay = np.exp(-(time - time[0]) / tau)
-        if settled_zero:
-            basis = decay[:, None]
-        else:
-            basis = np.column_stack([np.ones_like(decay), decay])
-        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
-        error = value - basis @ coefficients
-        squares += np.sum(error**2)
-        count += len(value)
-        if settled_zero:
-            settled.append(0.0)
-            initial.append(coefficients[0])
-        else:
-            settled.append(coefficients[0])
-            initial.append(coefficients[0] + coefficients[1])
-    return np.array(initial), np.array(settled), np.sqrt(squares / count)
-
-
-def fit_exponential(traces, settled_zero=False) -> Exponential:
-    traces = [(np.asarray(t, float), np.asarray(y, float)) for t, y in traces]
-    spacing = min(np.min(np.diff(t)) for t, _ in traces)
-    length = max(t[-1] - t[0] for t, _ in traces)
-
-    # search well beyond any sensible band, so a runaway fit shows as such
-    logs = np.linspace(np.log(spacing), np.log(1e3 * length), 400)
-    costs = [_settle_solve(traces, np.exp(x), settled_zero)[2] for x in logs]
-    best = int(np.argmin(costs))
-    lower, upper = logs[max(best - 1, 0)], logs[min(best + 1, len(logs) - 1)]
-    tau = np.exp(golden_minimum(lambda x: _settle_solve(traces, np.exp(x), settled_zero)[2], lower, upper))
-
-    initial, settled, residual = _settle_solve(traces, tau, settled_zero)
-    return Exponential(tau, initial, settled, residual)
-
-
-def fit_settled(time, value, tau):
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    decay = np.exp(-(time - time[0]) / tau)
-    basis = np.column_stack([np.ones_like(decay), decay])
-    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return coefficients[0], value - basis @ coefficients
-
-
 @dataclass
 class CycleMap:
     transition: np.ndarray
@@ -146,15 +93,17 @@ class CycleMap:
         return float(np.max(self.taus))
 
 
-def fit_cycle_map(runs, period) -> CycleMap:
+def fit_cycle_map(runs, period, shared_drive=False) -> CycleMap:
     # a linear circuit switched once per lo cycle, sampled once per cycle, obeys
-    # x[n + 1] = M x[n] + u exactly; the runs share M and each has its own u
+    # x[n + 1] = M x[n] + u exactly; the runs share M, and each has its own u
+    # unless they share one (runs that differ only in their start)
     runs = [np.asarray(run, float) for run in runs]
     states = runs[0].shape[1]
+    drives = 1 if shared_drive else len(runs)
     rows, targets = [], []
     for index, run in enumerate(runs):
-        inputs = np.zeros((len(run) - 1, len(runs)))
-        inputs[:, index] = 1
+        inputs = np.zeros((len(run) - 1, drives))
+        inputs[:, 0 if shared_drive else index] = 1
         rows.append(np.hstack([run[:-1], inputs]))
         targets.append(run[1:])
     basis, target = np.vstack(rows), np.vstack(targets)

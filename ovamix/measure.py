@@ -2,15 +2,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .clock import Edges, clock_edges
-from .fit import fit_cycle_map, fit_exponential, fit_line, fit_settled, fit_sinusoid
+from .clock import DividerState, Edges, clock_edges, crossings, divider_state
+from .fit import fit_cycle_map, fit_line, fit_sinusoid
 from .waveform import MeasurementError, Waveform
 
-# hold fit bands, misfit as rms over the rf amplitude
-# tau is planned at about 53 ns: outside half to twice that, the run is too
+# tau is planned at about 50 ns: outside half to twice that, the run is too
 # short a part of tau to extrapolate, or the circuit is not the planned one
 tau_band = (25e-9, 110e-9)
-residual_band = 2e-3
 
 # cycle map misfit, one step ahead, as rms over the rf amplitude
 map_residual_band = 1e-4
@@ -28,13 +26,12 @@ offset_cycles = 20
 preset_spread = 1e-3
 filter_residual_band = 0.01
 
-# offset fits, misfit as rms over the preset
-offset_residual_band = 0.01
-drift_cycles = 10
-drift_fraction = 0.02
-drift_floor = 10e-6
+# offset cycle map misfit, one step ahead, as rms over the preset
+offset_residual_band = 2e-3
 
 # startup
+lo_rail_fraction = 0.1
+lo_kept_cycles = 20
 supply_fraction = 0.9
 common_mode_band = 0.03
 supply_flat = 1e-3
@@ -55,6 +52,7 @@ class Quadrature:
 @dataclass
 class Sampled:
     edges: Edges
+    state: DividerState
     amplitude: float
     rf_phase_deg: float
     times: np.ndarray
@@ -92,10 +90,23 @@ def quadrature(i, q) -> Quadrature:
     )
 
 
-def sample_hold(waveform: Waveform, columns: list[str], lo: str, minimum_cycles: int, rf: str | None = "rf") -> Sampled:
+def sample_hold(
+    waveform: Waveform,
+    columns: list[str],
+    lo: str,
+    minimum_cycles: int,
+    rf: str | None = "rf",
+    divider: str = "divider",
+    clock: str = "clock",
+    turn: bool = True,
+) -> Sampled:
     edges = clock_edges(waveform, lo, minimum_cycles)
     time = waveform.scale
     name = waveform.path.name
+
+    # a run in the other divider state sees the rf turned over, so it is turned back
+    state = divider_state(waveform, clock, divider, edges)
+    sign = state.sign if turn else 1
 
     amplitude, rf_phase = 1.0, 0.0
     if rf is not None:
@@ -106,10 +117,12 @@ def sample_hold(waveform: Waveform, columns: list[str], lo: str, minimum_cycles:
         if abs(mismatch) > sync_tolerance:
             raise MeasurementError(f"{name}: {rf} is {100 * mismatch:+.3f} % off the LO, not synchronous")
         amplitude = sinusoid.amplitude
-        rf_phase = np.degrees(np.angle(np.mean(np.exp(1j * sinusoid.phase_at(edges.times)))))
+        rf_phase = np.degrees(np.angle(sign * np.mean(np.exp(1j * sinusoid.phase_at(edges.times)))))
 
-    values = {column: np.interp(edges.times, time, waveform.real(column)) / amplitude for column in columns}
-    return Sampled(edges, amplitude, rf_phase, edges.times, values)
+    values = {
+        column: sign * np.interp(edges.times, time, waveform.real(column)) / amplitude for column in columns
+    }
+    return Sampled(edges, state, amplitude, rf_phase, edges.times, values)
 
 
 def check_tau(tau: float, what: str, band=tau_band):
@@ -121,18 +134,20 @@ def check_tau(tau: float, what: str, band=tau_band):
 
 def settled_gain(waveform: Waveform, column: str, lo: str = "lo0") -> float:
     sampled = sample_hold(waveform, [column], lo, sync_cycles)
-    fit = fit_exponential([(sampled.times, sampled.values[column])])
+    fit = fit_cycle_map([sampled.values[column][:, None]], sampled.edges.period)
     check_tau(fit.tau, f"{waveform.path.name} {column}")
-    if not fit.residual <= residual_band:
-        raise MeasurementError(f"{waveform.path.name} {column}: misfit {100 * fit.residual:.2f} % of the rf")
-    return fit.settled[0]
+    if not fit.residual <= map_residual_band:
+        raise MeasurementError(f"{waveform.path.name} {column}: cycle map misfit {100 * fit.residual:.4f} % of the rf")
+    return float(fit.settled[0, 0])
 
 
-def analyse_hold(waveforms: dict[int, Waveform], channels: list[str], lo: str = "lo0", band=tau_band) -> Hold:
+def analyse_hold(
+    waveforms: dict[int, Waveform], channels: list[str], lo: str = "lo0", divider: str = "divider", band=tau_band
+) -> Hold:
     phases = sorted(waveforms)
     if phases != [0, 90, 180, 270]:
         raise MeasurementError(f"rf phases {phases}, need 0 90 180 270")
-    sampled = [sample_hold(waveforms[phase], channels, lo, sync_cycles) for phase in phases]
+    sampled = [sample_hold(waveforms[phase], channels, lo, sync_cycles, divider=divider) for phase in phases]
 
     # the four runs share one clock
     counts = [len(run.times) for run in sampled]
@@ -193,51 +208,48 @@ class Offset:
     gain: float
     output_offset: float
     hold_offset: float
-    drift: float
+    residual: float
 
     @property
     def input_offset(self) -> float:
         return self.hold_offset + self.output_offset / self.gain
 
 
-def analyse_offset(plus: Waveform, minus: Waveform, hold: str, output: str, lo: str = "lo0") -> Offset:
-    runs = [sample_hold(run, [hold], lo, offset_cycles, rf=None) for run in (plus, minus)]
-    if abs(len(runs[0].times) - len(runs[1].times)) > 1:
-        raise MeasurementError(f"{hold}: plus and minus runs hold different lo cycles, a run stopped early")
+def analyse_offset(runs: list[Waveform], holds: list[str], outputs: list[str], lo: str = "lo0") -> dict[str, Offset]:
+    if len(runs) < 3:
+        raise MeasurementError(f"{len(runs)} offset runs, need 3 presets to fit both channels")
 
-    # presets and filter operating point
-    hold_plus, hold_minus = plus.real(hold)[0], minus.real(hold)[0]
-    output_plus, output_minus = plus.real(output)[0], minus.real(output)[0]
-    preset = (hold_plus - hold_minus) / 2
+    # the offset does not turn over with the divider state, so the runs are taken as they are
+    sampled = [sample_hold(run, holds, lo, offset_cycles, rf=None, turn=False) for run in runs]
+    counts = [len(run.times) for run in sampled]
+    if max(counts) - min(counts) > 1:
+        raise MeasurementError(f"the offset runs hold {counts} lo edges, a run stopped early")
+
+    # presets
+    first = {name: np.array([run.real(name)[0] for run in runs]) for name in holds + outputs}
+    preset = min(np.ptp(first[hold]) / 2 for hold in holds)
     if preset < preset_spread / 2:
+        raise MeasurementError(f"hold presets spread {2e3 * preset:.3f} mV, need {1e3 * preset_spread:.0f} mV")
+
+    # the runs differ only in their start, so they share one drive
+    fit = fit_cycle_map([np.column_stack([run.values[hold] for hold in holds]) for run in sampled],
+                        sampled[0].edges.period, shared_drive=True)
+    what = " and ".join(holds)
+    for mode_tau in fit.taus:
+        check_tau(mode_tau, what)
+    if not fit.residual <= offset_residual_band * preset:
         raise MeasurementError(
-            f"{hold}: presets {1e3 * hold_plus:+.3f} and {1e3 * hold_minus:+.3f} mV do not straddle zero"
+            f"{what}: cycle map misfit {1e6 * fit.residual:.2f} uV, band {1e6 * offset_residual_band * preset:.2f} uV"
         )
-    gain = (output_plus - output_minus) / (hold_plus - hold_minus)
-    output_offset = (output_plus + output_minus) / 2 - gain * (hold_plus + hold_minus) / 2
 
-    count = min(len(run.times) for run in runs)
-    time = runs[0].times[:count]
-    plus_hold, minus_hold = (run.values[hold][:count] for run in runs)
-    difference = (plus_hold - minus_hold) / 2
-    common = (plus_hold + minus_hold) / 2
-
-    # half difference decays to zero
-    decay = fit_exponential([(time, difference)], settled_zero=True)
-    check_tau(decay.tau, f"{hold} half difference")
-    if not decay.residual <= offset_residual_band * preset:
-        raise MeasurementError(f"{hold}: half difference misfit {1e6 * decay.residual:.1f} uV against the preset")
-
-    # half sum settles with that tau
-    hold_offset, error = fit_settled(time, common, decay.tau)
-    drift = np.max(np.abs(error[-drift_cycles:]))
-    allowed = drift_fraction * abs(hold_offset) + drift_floor
-    if drift > allowed:
-        raise MeasurementError(
-            f"{hold}: half sum strays {1e6 * drift:.1f} uV from its fit over the last {drift_cycles} cycles, "
-            f"allowed {1e6 * allowed:.1f} uV"
-        )
-    return Offset(decay.tau, preset, gain, output_offset, hold_offset, drift)
+    # filter line from the first operating points
+    results = {}
+    for index, (hold, output) in enumerate(zip(holds, outputs)):
+        line = fit_line(first[hold], first[output])
+        if not line.residual <= filter_residual_band * np.std(first[output]):
+            raise MeasurementError(f"{output}: filter output is not linear in the hold presets")
+        results[hold] = Offset(fit.tau, preset, line.slope, line.intercept, fit.settled[0, index], fit.residual)
+    return results
 
 
 def phase_margin(frequency, loop, what: str) -> float:
@@ -304,3 +316,34 @@ def settle_time(time, supply, common_modes: dict[str, np.ndarray]) -> float:
     if settled == -np.inf:
         settled = time[0]
     return settled - start
+
+
+def lo_start_time(time, supply, clock, phases: dict[str, np.ndarray]) -> float:
+    final = supply[-1]
+    if not final > 0:
+        raise MeasurementError(f"final supply {final:.3f} V")
+    rises = crossings(time, clock, final / 2)
+    if len(rises) < 3:
+        raise MeasurementError(f"the clock has {len(rises)} rising edges, it is not running")
+    period = 2 * (rises[-1] - rises[0]) / (len(rises) - 1)
+
+    # one window a lo period, from the start of the ramp
+    count = int((time[-1] - time[0]) // period)
+    bins = np.minimum(((time - time[0]) // period).astype(int), count)
+    full = np.ones(count, bool)
+    for name, value in phases.items():
+        high = np.full(count, -np.inf)
+        low = np.full(count, np.inf)
+        inside = bins < count
+        np.maximum.at(high, bins[inside], value[inside])
+        np.minimum.at(low, bins[inside], value[inside])
+        full &= (high >= (1 - lo_rail_fraction) * final) & (low <= lo_rail_fraction * final)
+
+    failing = np.flatnonzero(~full)
+    first = 0 if len(failing) == 0 else failing[-1] + 1
+    if count - first < lo_kept_cycles:
+        raise MeasurementError(
+            f"the lo swings within {100 * lo_rail_fraction:.0f} % of both rails for only the last {count - first} "
+            f"of {count} cycles, need {lo_kept_cycles}"
+        )
+    return first * period

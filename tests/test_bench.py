@@ -8,6 +8,7 @@ import pytest
 
 from ovamix import bench
 from ovamix.waveform import write_wrdata
+from test_startup import lo_columns
 
 root = Path(__file__).parent.parent
 
@@ -17,6 +18,7 @@ def write_settled_startup(folder):
     supply = 1.2 * np.clip(time / 100e-9, 0, 1)
     common = 0.6 - 0.4 * np.clip((150e-9 - time) / 10e-9, 0, 1)
     write_wrdata(folder / "startup.txt", {"time": time, "vsupply": supply, "cmi": common, "cmq": common})
+    write_wrdata(folder / "startup_lo.txt", lo_columns(120e-9))
 
 
 def module(*arguments, folder=None):
@@ -36,7 +38,8 @@ def test_module_reads_signoff_dir(tmp_path):
     write_settled_startup(tmp_path)
     result = module("startup", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["settle_ns = 59.25"]
+    assert result.stdout.splitlines()[1] == "settle_ns = 59.25"
+    assert result.stdout.splitlines()[0].startswith("lo_start_ns = 120.0")
 
 
 def test_module_folder_argument_wins(tmp_path):

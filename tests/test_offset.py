@@ -32,13 +32,19 @@ def hold(time, on, target, rc, start):
     return value
 
 
-def offset_columns(preset, cycles=30, tau=53e-9, seed=0):
+def square(time, start, cycle, edge=25e-12):
+    u = np.mod(time - start, cycle)
+    return 1.2 * np.clip(np.minimum(u, cycle / 2 + edge - u) / edge, 0, 1) * (u < cycle / 2 + edge)
+
+
+def offset_columns(presets, cycles=30, tau=53e-9, seed=0):
     rng = np.random.default_rng(seed)
     stop = cycles * period
     starts = [delay + k * period / 4 for k in range(4)]
     corners = (-10e-12, 0, 10e-12, duty * period - 10e-12, duty * period, duty * period + 10e-12)
     marks = np.concatenate(
         [start + np.arange(-1, cycles + 1) * period + corner for start in starts for corner in corners]
+        + [np.arange(-1, 2 * cycles + 2) * period / 2 + corner for corner in (0, 25e-12, 62e-12, 87e-12)]
     )
     time = np.unique(np.round(np.concatenate([[0, stop], marks, rng.uniform(0, stop, 40 * cycles)]) * 1e15)) / 1e15
     time = time[time <= stop]
@@ -46,21 +52,23 @@ def offset_columns(preset, cycles=30, tau=53e-9, seed=0):
     on = [np.mod(middle - start, period) < duty * period for start in starts]
 
     columns = {"time": time}
-    for channel, windows in (("i", on[0] | on[2]), ("q", on[1] | on[3])):
+    for channel, windows, preset in (("i", on[0] | on[2], presets[0]), ("q", on[1] | on[3], presets[1])):
         hold_offset, gain, output_offset = channels[channel]
         columns[f"h{channel}"] = hold(time, windows, hold_offset, 2 * duty * tau, preset)
     for channel in "iq":
         hold_offset, gain, output_offset = channels[channel]
         columns[f"o{channel}"] = gain * columns[f"h{channel}"] + output_offset
     columns["lo0"] = pulse(time, starts[0], duty * period)
+    columns["clock"] = square(time, 0.0, period / 2)
+    columns["divider"] = square(time, delay - 60e-12, period)
     return columns
 
 
-def write_offset(folder, preset=4e-3, minus_preset=None, **options):
+def write_offset(folder, preset=4e-3, presets=None, **options):
     folder.mkdir(parents=True, exist_ok=True)
-    minus_preset = -preset if minus_preset is None else minus_preset
-    write_wrdata(folder / "offset_plus.txt", offset_columns(preset, **options))
-    write_wrdata(folder / "offset_minus.txt", offset_columns(minus_preset, **options))
+    presets = presets or {"plus": (preset, preset), "minus": (-preset, -preset), "cross": (preset, -preset)}
+    for name, start in presets.items():
+        write_wrdata(folder / f"offset_{name}.txt", offset_columns(start, **options))
     return folder
 
 
@@ -88,7 +96,8 @@ def test_offsets_are_signed_and_input_referred(nominal):
 
 
 def test_asymmetric_presets_give_the_same_offset(tmp_path):
-    figures = run(write_offset(tmp_path, preset=5e-3, minus_preset=-2e-3))
+    presets = {"plus": (5e-3, 3e-3), "minus": (-2e-3, -4e-3), "cross": (1e-3, -2e-3)}
+    figures = run(write_offset(tmp_path, presets=presets))
     assert figures["offset_i_mv"] == pytest.approx(1e3 * expected("i"), abs=1e-3)
     assert figures["offset_q_mv"] == pytest.approx(1e3 * expected("q"), abs=1e-3)
 
@@ -114,8 +123,9 @@ def test_missing_column_fails(tmp_path, nominal):
 
 
 def test_equal_presets_fail(tmp_path):
-    with pytest.raises(MeasurementError, match="straddle"):
-        run(write_offset(tmp_path, preset=2e-3, minus_preset=2e-3))
+    presets = {"plus": (2e-3, 2e-3), "minus": (2e-3, -2e-3), "cross": (2e-3, 1e-3)}
+    with pytest.raises(MeasurementError, match="presets spread"):
+        run(write_offset(tmp_path, presets=presets))
 
 
 def test_short_runs_fail(tmp_path):
@@ -141,14 +151,36 @@ def test_tau_outside_band_fails(tmp_path, tau):
         run(write_offset(tmp_path, tau=tau))
 
 
-def test_late_drift_fails(tmp_path):
+def test_late_step_fails(tmp_path):
     folder = write_offset(tmp_path)
 
-    def drift(columns):
-        late = np.clip(columns["time"] / period - 22, 0, None)
-        columns["hi"] = columns["hi"] + 40e-6 * late
+    def step(columns):
+        columns["hi"] = columns["hi"] + np.where(columns["time"] > 22 * period, 0.2e-3, 0.0)
 
-    for name in ("offset_plus.txt", "offset_minus.txt"):
-        rewrite(folder / name, drift)
-    with pytest.raises(MeasurementError, match="half sum strays"):
+    rewrite(folder / "offset_minus.txt", step)
+    with pytest.raises(MeasurementError, match="misfit"):
+        run(folder)
+
+
+def test_offset_follows_the_divider_state_without_turning(tmp_path):
+    folder = write_offset(tmp_path)
+
+    def flip(columns):
+        columns["divider"] = square(columns["time"], delay - 60e-12 + period / 2, period)
+
+    rewrite(folder / "offset_cross.txt", flip)
+    figures = run(folder)
+    assert figures["offset_i_mv"] == pytest.approx(1e3 * expected("i"), abs=1e-3)
+
+
+def test_divider_in_neither_state_fails(tmp_path):
+    folder = write_offset(tmp_path)
+
+    def skip(columns):
+        late = columns["time"] > 15 * period
+        shifted = square(columns["time"], delay - 60e-12 + period / 2, period)
+        columns["divider"] = np.where(late, shifted, columns["divider"])
+
+    rewrite(folder / "offset_plus.txt", skip)
+    with pytest.raises(MeasurementError, match="neither state"):
         run(folder)

@@ -23,8 +23,24 @@ def entry(tau):
     return ramp + tau * np.log(10) - 0.9 * ramp
 
 
-def write_startup(folder, stop=300e-9, cmi=None, cmq=None, vsupply=None, seed=0):
+lo_period = 1 / 2.45e9
+
+
+def lo_columns(start, stop=200e-9, swing=1.0, halt=None):
+    # four quarter-period pulses from the start, with full swing times swing
+    time = np.arange(0, stop, 5e-12)
+    columns = {"time": time, "vsupply": supply(time)}
+    columns["clock"] = vdd * (np.mod(time, lo_period / 2) < lo_period / 4)
+    running = (time >= start) & (time < (np.inf if halt is None else halt))
+    for k in range(4):
+        window = np.mod(time - k * lo_period / 4, lo_period) < 0.19 * lo_period
+        columns[f"lo{90 * k}"] = np.where(running & window, swing * supply(time), 0.0)
+    return columns
+
+
+def write_startup(folder, stop=300e-9, cmi=None, cmq=None, vsupply=None, seed=0, lo=None):
     folder.mkdir(parents=True, exist_ok=True)
+    write_wrdata(folder / "startup_lo.txt", lo or lo_columns(120e-9))
     rng = np.random.default_rng(seed)
     time = np.unique(np.concatenate([[0, ramp, stop], rng.uniform(0, stop, 3000)]))
     columns = {
@@ -39,6 +55,39 @@ def write_startup(folder, stop=300e-9, cmi=None, cmq=None, vsupply=None, seed=0)
 
 def run(folder):
     return bench.startup(folder)[0]["settle_ns"]
+
+
+def lo_start(folder):
+    return bench.startup(folder)[0]["lo_start_ns"]
+
+
+def test_lo_start_is_the_first_full_cycle(tmp_path):
+    start = 120e-9
+    first = np.ceil(start / lo_period) * lo_period
+    assert lo_start(write_startup(tmp_path, lo=lo_columns(start))) == pytest.approx(1e9 * first, abs=0.01)
+
+
+def test_lo_start_waits_for_the_supply(tmp_path):
+    # pulses from the start, but within 10 % of vdd only once the supply is at 90 %
+    first = np.ceil(0.9 * ramp / lo_period) * lo_period
+    assert lo_start(write_startup(tmp_path, lo=lo_columns(0.0))) == pytest.approx(1e9 * first, abs=0.5)
+
+
+def test_lo_short_of_the_rail_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="both rails"):
+        lo_start(write_startup(tmp_path, lo=lo_columns(120e-9, swing=0.85)))
+
+
+def test_lo_that_stops_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="both rails"):
+        lo_start(write_startup(tmp_path, lo=lo_columns(120e-9, halt=190e-9)))
+
+
+def test_held_clock_fails(tmp_path):
+    columns = lo_columns(120e-9)
+    columns["clock"] = 0 * columns["clock"]
+    with pytest.raises(MeasurementError, match="clock"):
+        lo_start(write_startup(tmp_path, lo=columns))
 
 
 @pytest.mark.parametrize("taus", [(20e-9, 30e-9), (30e-9, 20e-9)])
@@ -89,6 +138,6 @@ def test_missing_column_fails(tmp_path):
 def test_entry_point(tmp_path, capsys):
     folder = write_startup(tmp_path)
     assert bench.main(["startup", str(folder)]) == 0
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "settle_ns"
-    assert float(value) == pytest.approx(1e9 * entry(30e-9), abs=0.05)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["lo_start_ns", "settle_ns"]
+    assert float(printed["settle_ns"]) == pytest.approx(1e9 * entry(30e-9), abs=0.05)

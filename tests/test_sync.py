@@ -28,9 +28,27 @@ def pulse(time, start, width, rise, fall):
     return vdd * np.select([u < rise, u < top, u < top + fall], [u / rise, 1.0, 1 - (u - top) / fall], 0.0)
 
 
+def square(time, start, cycle, edge=25e-12):
+    u = np.mod(time - start, cycle)
+    half = cycle / 2
+    return vdd * np.clip(np.minimum(u, half + edge - u) / edge, 0, 1) * (u < half + edge)
+
+
+def clock(time):
+    return square(time, 0.0, period / 2)
+
+
+def divider(time, start):
+    # i rises 30 ps before lo0 starts, and the clock edge that launches it comes 92 ps earlier
+    return square(time, start - 30e-12, period)
+
+
 def time_grid(cycles, marks, points, seed):
     rng = np.random.default_rng(seed)
     stop = cycles * period
+    halves = np.arange(-1, 2 * cycles + 2) * period / 2
+    divider_marks = [start - 30e-12 + offset for start in (delay, delay + period / 2) for offset in (0, 25e-12)]
+    marks = np.concatenate([marks, halves, halves + 25e-12] + [halves + mark for mark in divider_marks])
     fill = rng.uniform(0, stop, cycles * points)
 
     # a femtosecond grid keeps steps visible in the nine digits that wrdata prints
@@ -84,8 +102,11 @@ def sync_columns(
     gains=(-10.5, -9.8),
     points=40,
     seed=0,
+    flipped=False,
 ):
-    starts = [delay + k * period / 4 + shift for k, shift in enumerate(shifts)]
+    # the other divider state starts every lo phase one clock period later
+    turn = period / 2 if flipped else 0.0
+    starts = [delay + turn + k * period / 4 + shift for k, shift in enumerate(shifts)]
     width = duty * period
     time = time_grid(cycles, lo_marks(cycles, starts, width, rise, fall), points, seed)
     presets = (0.02 * np.cos(np.radians(phase)), 0.02 * np.sin(np.radians(phase)))
@@ -94,16 +115,18 @@ def sync_columns(
     columns = {"time": time, "rf": rf, "hi": hi, "hq": hq, "oi": gains[0] * hi + 0.012, "oq": gains[1] * hq - 0.008}
     for k, start in enumerate(starts):
         columns[f"lo{90 * k}"] = pulse(time, start, width, rise, fall)
+    columns["clock"] = clock(time)
+    columns["divider"] = divider(time, starts[0])
     startup = np.where(time < 2 * period, 4e-3, 0.0)
     columns["psupply"] = 3.3e-3 + 1e-3 * np.sin(2 * np.pi * lo_frequency * time) + startup
     return columns
 
 
-def write_sync(folder, phase_error=0.0, **options):
+def write_sync(folder, phase_error=0.0, flipped=(), **options):
     folder.mkdir(parents=True, exist_ok=True)
     for phase in phases:
         shifted = phase + (phase_error if phase == 90 else 0)
-        write_wrdata(folder / f"sync_{phase}.txt", sync_columns(shifted, **options))
+        write_wrdata(folder / f"sync_{phase}.txt", sync_columns(shifted, flipped=phase in flipped, **options))
     return folder
 
 
@@ -174,6 +197,37 @@ def test_swapped_q_sign_is_flagged(tmp_path, capsys):
     assert float(printed["conv_gain_db"]) < -40
     assert float(printed["image_db"]) < -40
     assert "swapped" in output.err
+
+
+# the divider's two states
+
+
+@pytest.mark.parametrize("flipped", [(180,), (90,), (0, 90, 180, 270)])
+def test_run_in_the_other_divider_state_is_turned_back(tmp_path, figures, flipped):
+    result = run(write_sync(tmp_path, flipped=flipped, cycles=60))
+    for name in ("conv_gain_db", "chain_gain_db", "iq_phase_err_deg", "lo_gap_ps"):
+        assert result[name] == pytest.approx(figures[name], abs=0.02), name
+    assert result["image_db"] > 60
+
+
+def test_divider_in_neither_state_fails(tmp_path, nominal):
+    folder = copy(nominal, tmp_path / "neither")
+
+    def skip(columns):
+        # i launched from the other clock edge after cycle 30
+        late = columns["time"] > 30 * period
+        columns["divider"] = np.where(late, divider(columns["time"], delay + period / 2), columns["divider"])
+
+    rewrite(folder / "sync_90.txt", skip)
+    with pytest.raises(MeasurementError, match="neither state"):
+        run(folder)
+
+
+def test_divider_that_does_not_divide_fails(tmp_path, nominal):
+    folder = copy(nominal, tmp_path / "stuck")
+    rewrite(folder / "sync_0.txt", lambda columns: columns.update(divider=0 * columns["divider"] + vdd))
+    with pytest.raises(MeasurementError, match="divider"):
+        run(folder)
 
 
 def test_quadrature_flags_swap_only_when_swapped():
@@ -416,7 +470,11 @@ def write_improve(folder, quarter=0.21, half_shift=-period / 8, **options):
             "hq_quarter": hq_quarter,
             "hi_half": hi_half,
             "hq_half": hq_half,
-            "lo0": pulse(time, quarter_starts[0], quarter * period, rise, fall),
+            "lo0_quarter": pulse(time, quarter_starts[0], quarter * period, rise, fall),
+            "lo0_half": pulse(time, half_starts[0], period / 2, rise, fall),
+            "clock": clock(time),
+            "divider_quarter": divider(time, quarter_starts[0]),
+            "divider_half": divider(time, quarter_starts[0]),
         }
         write_wrdata(folder / f"improve_{phase}.txt", columns)
     return folder

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ovamix.fit import fit_exponential
+from ovamix.fit import fit_cycle_map
 from ovamix.measure import pole_frequency
 from ovamix.waveform import MeasurementError, read_wrdata, write_wrdata
 
@@ -19,10 +19,11 @@ def test_ngspice_transient_reads():
 
 def test_ngspice_transient_time_constant():
     waveform = read_wrdata(cases / "rc_tran.txt", "time")
-    fit = fit_exponential([(waveform.scale, waveform.real("v(out)"))])
-    assert fit.tau == pytest.approx(1e-6, rel=1e-3)
-    assert fit.initial[0] == pytest.approx(0.5, rel=1e-3)
-    assert fit.settled[0] == pytest.approx(0, abs=1e-4)
+    step = 0.1e-6
+    samples = np.interp(np.arange(0, 5e-6, step), waveform.scale, waveform.real("v(out)"))
+    fit = fit_cycle_map([samples[:, None]], step)
+    assert fit.tau == pytest.approx(1e-6, rel=1e-2)
+    assert fit.settled[0, 0] == pytest.approx(0, abs=1e-3)
 
 
 def test_ngspice_complex_pair():

@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages sim test check pending
+.PHONY: all packages sim test check pending crossings
 
 all: check
 
@@ -26,3 +26,7 @@ check: test
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside CI: the crossings of the corner ranges, recorded in doc/corners.rst
+crossings: packages
+	signoff run sweeps/crossings.toml -j $(JOBS)

@@ -33,6 +33,7 @@ let cycles = 10
 
 * boundaries in phase order, each rise of a phase against the nearest fall of the one before
 let least = period
+let found = 0
 foreach boundary 1 2 3 4
   if $boundary = 1
     let before = v(xcore.lo0)
@@ -52,12 +53,18 @@ foreach boundary 1 2 3 4
   end
   let n = 1
   while n <= cycles
+    let rise_s = 0
+    let fall_s = 0
     meas tran rise_s when after=0.3 rise=$&n from=$&settled
-    let search = rise_s - period/2
-    meas tran fall_s when before=0.3 fall=1 from=$&search
-    let gap = rise_s - fall_s
-    if gap < least
-      let least = gap
+    if rise_s > 0
+      let search = rise_s - period/2
+      meas tran fall_s when before=0.3 fall=1 from=$&search
+    end
+    if fall_s > 0
+      let found = found + 1
+      if rise_s - fall_s < least
+        let least = rise_s - fall_s
+      end
     end
     let n = n + 1
   end
@@ -65,19 +72,32 @@ end
 
 * duty of lo0 at half swing
 let width = 0
+let counted = 0
 let n = 1
 while n <= cycles
+  let up_s = 0
+  let down_s = 0
   meas tran up_s when v(xcore.lo0)=$&half rise=$&n from=$&settled
-  meas tran down_s when v(xcore.lo0)=$&half fall=1 from=$&up_s
-  let width = width + down_s - up_s
+  if up_s > 0
+    meas tran down_s when v(xcore.lo0)=$&half fall=1 from=$&up_s
+  end
+  if down_s > 0
+    let width = width + down_s - up_s
+    let counted = counted + 1
+  end
   let n = n + 1
 end
-meas tran first_s when v(xcore.lo0)=$&half rise=1 from=$&settled
-let last = cycles + 1
-meas tran last_s when v(xcore.lo0)=$&half rise=$&last from=$&settled
-let lo_gap_ps = least*1e12
-let duty = width/(last_s - first_s)
-echo "lo_gap_ps = $&lo_gap_ps"
-echo "duty = $&duty"
+
+* no figure unless every boundary and pulse was found
+if found = 4*cycles
+  let lo_gap_ps = least*1e12
+  echo "lo_gap_ps = $&lo_gap_ps"
+else
+  echo "lo boundaries found: $&found of 40"
+end
+if counted = cycles
+  let duty = width/(period*cycles)
+  echo "duty = $&duty"
+end
 .endc
 .end

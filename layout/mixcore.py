@@ -1,58 +1,159 @@
 import os
+import re
 
 import klayout.db as db
 
-# sizes and nets, as in the netlist
-# device: (type, drain, gate, source, width in um, fingers)
+# devices and nets from the cell netlists, so a resize is a rerun
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1, "m": 1e3}
 
 
-def inverter(inp, out, wn, ngn, wp, ngp):
-    return [{"p": ("p", out, inp, "vdd", wp, ngp), "n": ("n", out, inp, "vss", wn, ngn)}]
+def microns(value):
+    value = value.lower()
+    return float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value) * 1e6
 
 
-def driver(inp, out, stages):
-    nets = [inp] + [f"{inp}.{k + 1}" for k in range(len(stages) - 1)] + [out]
-    columns = []
-    for k, (wn, ngn, wp, ngp) in enumerate(stages):
-        columns += inverter(nets[k], nets[k + 1], wn, ngn, wp, ngp)
-    return columns
+def read_netlist(path, cells):
+    folder, name = os.path.dirname(path), None
+    lines = []
+    for raw in open(path):
+        text = raw.split(";")[0].strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    for text in lines:
+        words = text.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_netlist(os.path.join(folder, words[1].strip("\"'")), cells)
+        elif keyword == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": words[2:], "lines": []}
+        elif keyword == ".ends":
+            name = None
+        elif name:
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=") for word in words[1:] if "=" in word)
+            cells[name]["lines"].append((words[0], nets[:-1], nets[-1], params))
+    return cells
 
 
-def nor2(name, start, stop, out, pmos, nmos_start, nmos_stop):
-    mid = name + ".mid"
-    return [{"p": ("p", out, start, mid) + pmos, "n": ("n", out, start, "vss") + nmos_start},
-            {"p": ("p", mid, stop, "vdd") + pmos, "n": ("n", out, stop, "vss") + nmos_stop}]
+def flatten(cells, cell, nets, path, devices):
+    for name, pins, model, params in cells[cell]["lines"]:
+        mapped = [nets.get(pin, path + pin) for pin in pins]
+        if model in cells:
+            flatten(cells, model, dict(zip(cells[model]["ports"], mapped)), path + name + ".", devices)
+        elif model in MODELS:
+            if abs(microns(params["l"]) - 0.13) > 1e-6:
+                raise ValueError(f"{path}{name}: the drawing knows only l = 0.13 um")
+            width, fingers = microns(params["w"]), int(params.get("ng", 1))
+            if width / fingers < 0.3 and round(width * 1000) % (10 * fingers):
+                raise ValueError(f"{path}{name}: a finger off the 10 nm grid draws without contacts")
+            drain, gate, source = mapped[:3]
+            devices.append({"group": path, "device": (MODELS[model], drain, gate, source, width, fingers)})
+        elif model == "cap_cmim":
+            devices.append({"group": path, "cap": (mapped[0], mapped[1]),
+                            "size": (microns(params["w"]), microns(params["l"]))})
+        else:
+            raise ValueError(f"{path}{name}: no drawing for {model}")
+    return devices
 
 
-def switch_pair(lo, legs, size):
-    return [{"n": ("n", rf, lo, hold) + size} for rf, hold in legs]
+def natural(net):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", net)]
 
 
-SWITCH = (8, 4)
-NOR_PMOS, NOR_START, NOR_STOP = (3.5, 1), (0.37, 1), (1.53, 1)
-DRIVER = [(1, 1, 2.1, 1), (2.7, 2, 4.2, 2), (6, 4, 9.3, 4), (8.4, 8, 19, 8)]
-UNIT = 38.5
+cells = read_netlist("cells/mixcore.spice", {})
+ports = cells["mixcore"]["ports"]
+devices = flatten(cells, "mixcore", {port: port for port in ports}, "", [])
+caps = [d for d in devices if "cap" in d]
+rails = {"vdd", "vss"}
 
-# columns from the axis outward, the q side drawn as the mirror image of the i side
-I_SIDE = (switch_pair("lo0", [("rfp", "hip"), ("rfn", "hin")], SWITCH)
-          + switch_pair("lo180", [("rfp", "hin"), ("rfn", "hip")], SWITCH)
-          + nor2("g0", "ib", "q", "n0", NOR_PMOS, NOR_START, NOR_STOP)
-          + driver("n0", "lo0", DRIVER)
-          + nor2("g180", "i", "qb", "n180", NOR_PMOS, NOR_START, NOR_STOP)
-          + driver("n180", "lo180", DRIVER))
-Q_SIDE = (switch_pair("lo90", [("rfp", "hqn"), ("rfn", "hqp")], SWITCH)
-          + switch_pair("lo270", [("rfp", "hqp"), ("rfn", "hqn")], SWITCH)
-          + nor2("g90", "qb", "ib", "n90", NOR_PMOS, NOR_START, NOR_STOP)
-          + driver("n90", "lo90", DRIVER)
-          + nor2("g270", "q", "i", "n270", NOR_PMOS, NOR_START, NOR_STOP)
-          + driver("n270", "lo270", DRIVER))
+# hold pairs are joined by capacitors, the first in port order is the i side
+hold_nets = {net for d in caps for net in d["cap"]}
+hold_pairs = []
+for net in sorted(hold_nets, key=ports.index):
+    if not any(net in pair for pair in hold_pairs):
+        hold_pairs.append({net} | {n for d in caps if net in d["cap"] for n in d["cap"]})
+if len(hold_pairs) != 2 or len({d["size"] for d in caps}) != 1:
+    raise ValueError("expected two hold capacitors of equal units")
+UNIT_W, UNIT_L = caps[0]["size"]
 
-# hold capacitor units (top plate, bottom plate), the first nearest the core
-I_CAPS = [("hip", "hin"), ("hin", "hip")] * 4
-Q_CAPS = [("hqn", "hqp"), ("hqp", "hqn")] * 4
-HOLD_TRACKS = [("hip", "hqn"), ("hin", "hqp")]
-RF = ["rfp", "rfn"]
-PORTS = ["i", "ib", "q", "qb"] + RF
+# switches with the rf net on the drain
+switches, groups = [], {}
+for d in devices:
+    if "device" not in d:
+        continue
+    kind, drain, gate, source, width, fingers = d["device"]
+    if drain in hold_nets:
+        drain, source = source, drain
+    if source in hold_nets:
+        switches.append((kind, drain, gate, source, width, fingers))
+    else:
+        groups.setdefault(d["group"], []).append(d["device"])
+RF = sorted({s[1] for s in switches}, key=ports.index)
+sides = [sorted({s[2] for s in switches if s[3] in pair}, key=natural) for pair in hold_pairs]
+phase_side = {phase: index for index, phases in enumerate(sides) for phase in phases}
+
+# every other group by the phases it reaches and how many groups away
+outputs = {g: {n for d in ds for n in (d[1], d[3])} - rails for g, ds in groups.items()}
+inputs = {g: {d[2] for d in ds} for g, ds in groups.items()}
+reach = {}
+for g in groups:
+    distance, seen, frontier, found = 0, {g}, [g], {}
+    while frontier:
+        following = []
+        for h in frontier:
+            for phase in outputs[h] & set(phase_side):
+                found.setdefault(phase, distance)
+            following += [k for k in groups if k not in seen and outputs[h] & inputs[k]]
+        seen |= set(following)
+        frontier, distance = following, distance + 1
+    if not found:
+        raise ValueError(f"{g} reaches no switch gate")
+    reach[g] = found
+
+
+def group_columns(group):
+    p = [d for d in groups[group] if d[0] == "p"]
+    n = [d for d in groups[group] if d[0] == "n"]
+    return [{**({"p": p[k]} if k < len(p) else {}), **({"n": n[k]} if k < len(n) else {})}
+            for k in range(max(len(p), len(n)))]
+
+
+# columns from the axis outward: switches, each phase's groups upstream first,
+# then groups that feed both sides, dealt out in turn
+upstream = sorted(groups, key=lambda g: (-max(reach[g].values()), g))
+shared = [g for g in upstream if len({phase_side[phase] for phase in reach[g]}) > 1]
+columns = [[], []]
+for index, phases in enumerate(sides):
+    for phase in phases:
+        columns[index] += [{"n": s} for s in sorted((s for s in switches if s[2] == phase), key=lambda s: RF.index(s[1]))]
+    for phase in phases:
+        for g in upstream:
+            if g not in shared and min(reach[g], key=reach[g].get) == phase:
+                columns[index] += group_columns(g)
+    for g in shared[index::2]:
+        columns[index] += group_columns(g)
+I_SIDE, Q_SIDE = columns
+
+# the q image of each hold net, from the switch in the same place
+twin_hold = {}
+for a, b in zip(I_SIDE, Q_SIDE):
+    if "n" in a and a["n"] in switches:
+        if twin_hold.setdefault(a["n"][3], b["n"][3]) != b["n"][3]:
+            raise ValueError("the q switches are no mirror image of the i switches")
+
+# hold capacitor units (top plate, bottom plate), the first nearest the core, plates alternating
+first = sorted(hold_pairs[0], key=ports.index)
+orientations = [[d["cap"] for d in caps if d["cap"] == (a, b)] for a, b in (first, first[::-1])]
+I_CAPS = [cap for both in zip(*orientations) for cap in both]
+Q_CAPS = [(twin_hold[a], twin_hold[b]) for a, b in I_CAPS]
+if sorted(I_CAPS + Q_CAPS) != sorted(d["cap"] for d in caps):
+    raise ValueError("the hold capacitor units must pair up by plate orientation")
+HOLD_TRACKS = [(net, twin_hold[net]) for net in first]
+PORTS = [port for port in ports if port not in hold_nets | rails]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -299,16 +400,16 @@ rect("nwell", left - 400, p_top - p_height - 600 - BAR - 400, right + 400, p_top
 rect("psd", left, p_top - p_height - 300, right, p_top + 300)
 
 # hold capacitors beside the core, a metal5 tab to the bottom plate and a topmetal1 tab to the top plate
-size = um(UNIT)
+width, length = um(UNIT_W), um(UNIT_L)
 cap_bottom = max(hold_y.values()) + 2400
 
 
 def draw_caps(caps, edge, direction):
     for index, (top_net, bottom_net) in enumerate(caps):
-        near = edge + direction * (1000 + index * (size + 2000))
-        x0 = near if direction > 0 else near - size
-        pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, db.Trans(x0, cap_bottom))
-        bottom_x, top_x = x0 + size // 4, x0 + 3 * size // 4
+        near = edge + direction * (1000 + index * (width + 2000))
+        x0 = near if direction > 0 else near - width
+        pcell("cmim", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u"}, db.Trans(x0, cap_bottom))
+        bottom_x, top_x = x0 + width // 4, x0 + 3 * width // 4
         rect("m5", bottom_x - 500, hold_y[bottom_net] - 400, bottom_x + 500, cap_bottom)
         pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
               db.Trans(bottom_x, hold_y[bottom_net]))

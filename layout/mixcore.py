@@ -346,6 +346,9 @@ for net in sorted(set(spans) - set(crossing), key=lambda n: (rank[n], spans[n][0
     for n in group:
         tracks[index].append(spans[n])
         track_y[n] = channel_bottom + 100 + STUB * index
+    # an empty track after each rf net, which halves its coupling to the other leg
+    if net in RF:
+        tracks.append([(-10 ** 9, 10 ** 9)])
 
 # The nets that cross the axis share one length and sit between grounded shields, so that
 # each carries the same wire load and no phase gets a head start.

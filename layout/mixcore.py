@@ -289,8 +289,10 @@ for row, device, x, mirror in placements:
             extent = (channel_bottom, 10 ** 9)
         else:
             extent = (y - 150, 10 ** 9)
-        pins.append({"net": net, "low": xs[0], "high": xs[1], "y": y, "row": row, "extent": extent,
-                     "step": sign})
+        # two stubs on the switches' signal side, which halves their via resistance
+        for second in (False, True)[:2 if net in RF or net in hold_nets else 1]:
+            pins.append({"net": net, "low": xs[0], "high": xs[1], "y": y, "row": row, "extent": extent,
+                         "step": sign, "second": second})
 
 # a metal2 stub from each pin, packed from the gate side, and the same for its mirror image;
 # stubs keep apart wherever their heights overlap, unless they are one
@@ -301,20 +303,22 @@ if any((a["row"], a["y"], a["low"], a["high"]) != (b["row"], b["y"], -b["high"],
 placed = []
 
 
-def free(net, x, extent):
+def free(net, x, extent, apart=False):
     for other, ox, oextent in placed:
-        if (other, ox) != (net, x) and abs(ox - x) < STUB and extent[0] < oextent[1] + 210 \
+        if ((other, ox) != (net, x) or apart) and abs(ox - x) < STUB and extent[0] < oextent[1] + 210 \
                 and oextent[0] < extent[1] + 210:
             return False
     return True
 
 
-for pin, image in sorted(pairs, key=lambda pair: (pair[0]["high"] - pair[0]["low"], -pair[0]["high"])):
-    same = [ox for other, ox, _ in placed if other == pin["net"] and pin["low"] <= ox <= pin["high"]]
+for pin, image in sorted(pairs, key=lambda pair: (pair[0]["second"], pair[0]["high"] - pair[0]["low"],
+                                                  -pair[0]["high"])):
+    apart = pin["second"]
+    same = [] if apart else [ox for other, ox, _ in placed if other == pin["net"] and pin["low"] <= ox <= pin["high"]]
     for x in same + list(range(-(-pin["low"] // 10) * 10, pin["high"] + 1, 10)):
-        if free(pin["net"], x, pin["extent"]):
+        if free(pin["net"], x, pin["extent"], apart):
             placed.append((pin["net"], x, pin["extent"]))
-            if free(image["net"], -x, image["extent"]):
+            if free(image["net"], -x, image["extent"], apart):
                 break
             placed.pop()
     else:
@@ -428,9 +432,10 @@ draw_caps(Q_CAPS, right, 1)
 for net, xs in hold_span.items():
     rect("m3", min(xs) - 500, hold_y[net] - 500, max(xs) + 500, hold_y[net] + 500)
 
-# port labels on metal in the top cell, and plain labels on the lo lines for probes
+# port labels on metal in the top cell, rf on the axis so i and q see one feed,
+# and plain labels on the lo lines for probes
 for net in PORTS:
-    label("m3pin", spans[net][0], track_y[net], net)
+    label("m3pin", 0 if net in RF else spans[net][0], track_y[net], net)
 for net in sorted(gates):
     top.shapes(layer["m3text"]).insert(db.Text(net, db.Trans(spans[net][0], track_y[net])))
 for net, xs in hold_span.items():

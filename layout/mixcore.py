@@ -336,34 +336,47 @@ twin = {a["net"]: b["net"] for a, b in pairs}
 gates = {d[2] for row, d, x, m in placements if d[3] in hold_nets}
 rank = {net: 0 if net in RF else 1 if net in gates else 2 for net in spans}
 crossing = sorted(net for net, (low, high) in spans.items() if net not in RF and low < 0 < high)
-tracks, track_y = [], {}
-for net in sorted(set(spans) - set(crossing), key=lambda n: (rank[n], spans[n][0])):
-    if net in track_y:
-        continue
-    group = {net, twin.get(net, net)}
-    index = 0
-    while index < len(tracks) and not all(
-            spans[n][1] + 710 <= a or b + 710 <= spans[n][0] for n in group for a, b in tracks[index]):
-        index += 1
-    if index == len(tracks):
-        tracks.append([])
-    for n in group:
-        tracks[index].append(spans[n])
-        track_y[n] = channel_bottom + 100 + STUB * index
-    # an empty track after each rf net, which halves its coupling to the other leg
-    if net in RF:
-        tracks.append([(-10 ** 9, 10 ** 9)])
+track_y = {}
+
+
+def pack(nets, base):
+    tracks = []
+    for net in sorted(nets, key=lambda n: (rank[n], spans[n][0])):
+        if net in track_y:
+            continue
+        group = {net, twin.get(net, net)}
+        index = 0
+        while index < len(tracks) and not all(
+                spans[n][1] + 710 <= a or b + 710 <= spans[n][0] for n in group for a, b in tracks[index]):
+            index += 1
+        if index == len(tracks):
+            tracks.append([])
+        for n in group:
+            tracks[index].append(spans[n])
+            track_y[n] = base + STUB * index
+        # an empty track after each rf net, which halves its coupling to the other leg
+        if net in RF:
+            tracks.append([(-10 ** 9, 10 ** 9)])
+    return len(tracks)
+
+
+# nets with pins only in the p row run next to it, above the shields
+rows = {}
+for pin in pins:
+    rows.setdefault(pin["net"], set()).add(pin["row"])
+upper = {net for net in spans if rows[net] == {"p"} and net not in crossing}
+lower = pack(set(spans) - set(crossing) - upper, channel_bottom + 100)
 
 # The nets that cross the axis share one length and sit between grounded shields, so that
 # each carries the same wire load and no phase gets a head start.
 common = (min(spans[net][0] for net in crossing), max(spans[net][1] for net in crossing))
 shields = []
 for k, net in enumerate(crossing):
-    shields.append(channel_bottom + 100 + STUB * (len(tracks) + SHIELD * 2 * k))
+    shields.append(channel_bottom + 100 + STUB * (lower + SHIELD * 2 * k))
     track_y[net] = shields[-1] + SHIELD * STUB
     spans[net] = common
-shields.append(channel_bottom + 100 + STUB * (len(tracks) + SHIELD * 2 * len(crossing)))
-p_top = shields[-1] + STUB + 300 + BAR + 600 + p_height
+shields.append(channel_bottom + 100 + STUB * (lower + SHIELD * 2 * len(crossing)))
+p_top = shields[-1] + STUB * (pack(upper, shields[-1] + STUB) + 1) + 300 + BAR + 600 + p_height
 for pin in pins:
     if pin["row"] == "p":
         pin["y"] = p_top - pin["y"]

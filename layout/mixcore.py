@@ -354,7 +354,7 @@ def pack(nets, base):
         for n in group:
             tracks[index].append(spans[n])
             track_y[n] = base + STUB * index
-        # an empty track after each rf net, which halves its coupling to the other leg
+        # an empty track after each rf net, which cuts its coupling to the other leg by two thirds
         if net in RF:
             tracks.append([(-10 ** 9, 10 ** 9)])
     return len(tracks)

@@ -1,41 +1,32 @@
 improve: the quarter-duty chain against the same core fed a 50 % lo
 .include ../cells/ovamix.spice
 
-.subckt halfduty ckp ckn rfp rfn ibias ifip ifin ifqp ifqn vdd vss
-xdivider ckp ckn i ib q qb vdd vss divider
+* the one wiring difference: the switch gates take the drivers straight from the divider, with no nor gates
+.subckt halfcore i ib q qb rfp rfn hip hin hqp hqn vdd vss
 xdriver0 i lo0 vdd vss driver
 xdriver90 q lo90 vdd vss driver
 xdriver180 ib lo180 vdd vss driver
 xdriver270 qb lo270 vdd vss driver
 xswitchquad rfp rfn lo0 lo90 lo180 lo270 hip hin hqp hqn vss switchquad
-xfilteri hip hin ifip ifin biasi vdd vss chfilter
-xfilterq hqp hqn ifqp ifqn biasq vdd vss chfilter
-xbias ibias biasi biasq vdd vss bias
+.ends halfcore
 
-* the same estimated routes as in the core and the top
-cwire0 lo0 vss 5f
-cwire90 lo90 vss 5f
-cwire180 lo180 vss 5f
-cwire270 lo270 vss 5f
-cwirehip hip vss 10f
-cwirehin hin vss 10f
-cwirehqp hqp vss 10f
-cwirehqn hqn vss 10f
+.subckt halfduty ckp ckn rfp rfn ibias ifip ifin ifqp ifqn vdd vss
+xdivider ckp ckn i ib q qb vdd vss divider
+xcore i ib q qb rfp rfn hip hin hqp hqn vdd vss halfcore
+xbaseband hip hin hqp hqn ibias ifip ifin ifqp ifqn vdd vss baseband
 .ends halfduty
 
 .param flo=2.45e9
 .param degree={3.14159265358979/180}
 .param amplitude=40m
 .param rfphase=0
-* preset near the settled hold voltage: estimated core gains and chain delays
+* hold presets near the settled value, from estimated core gains
 .param presetquarter=0.75
 .param presethalf=0.55
-.param delayquarter=0
-.param delayhalf=0
-.param iquarter={presetquarter*amplitude*cos((rfphase+45+delayquarter)*degree)}
-.param qquarter={presetquarter*amplitude*sin((rfphase+45+delayquarter)*degree)}
-.param ihalf={presethalf*amplitude*cos((rfphase+90+delayhalf)*degree)}
-.param qhalf={presethalf*amplitude*sin((rfphase+90+delayhalf)*degree)}
+.param iquarter={presetquarter*amplitude*cos((rfphase+45)*degree)}
+.param qquarter={presetquarter*amplitude*sin((rfphase+45)*degree)}
+.param ihalf={presethalf*amplitude*cos((rfphase+90)*degree)}
+.param qhalf={presethalf*amplitude*sin((rfphase+90)*degree)}
 
 vsupply vdd 0 {vdd}
 
@@ -82,14 +73,11 @@ rifqhalf ifqphalf ifqnhalf 1meg
 .ic v(xquarter.hqp)={qquarter/2} v(xquarter.hqn)={-qquarter/2}
 .ic v(xhalf.hip)={ihalf/2} v(xhalf.hin)={-ihalf/2}
 .ic v(xhalf.hqp)={qhalf/2} v(xhalf.hqn)={-qhalf/2}
-* the divider has no reset, so it starts from i = q = 0 with ckp low
-.ic v(xquarter.xdivider.xmaster.s)={vdd} v(xquarter.xdivider.xmaster.sb)=0 v(xquarter.xdivider.xslave.s)={vdd} v(xquarter.xdivider.xslave.sb)=0
-.ic v(xhalf.xdivider.xmaster.s)={vdd} v(xhalf.xdivider.xmaster.sb)=0 v(xhalf.xdivider.xslave.s)={vdd} v(xhalf.xdivider.xslave.sb)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfpsource) v(rfnsource) v(xquarter.xcore.lo0)
+save v(rfpsource) v(rfnsource) v(ckpsource) v(xquarter.xcore.lo0) v(xhalf.xcore.lo0) v(xquarter.i) v(xhalf.i)
 save v(xquarter.hip) v(xquarter.hin) v(xquarter.hqp) v(xquarter.hqn)
 save v(xhalf.hip) v(xhalf.hin) v(xhalf.hqp) v(xhalf.hqn)
 foreach phase 0 90 180 270
@@ -101,8 +89,12 @@ foreach phase 0 90 180 270
   let hq_quarter = v(xquarter.hqp) - v(xquarter.hqn)
   let hi_half = v(xhalf.hip) - v(xhalf.hin)
   let hq_half = v(xhalf.hqp) - v(xhalf.hqn)
-  let lo0 = v(xquarter.xcore.lo0)
-  wrdata improve_{$phase}.txt rf hi_quarter hq_quarter hi_half hq_half lo0
+  let lo0_quarter = v(xquarter.xcore.lo0)
+  let lo0_half = v(xhalf.xcore.lo0)
+  let clock = v(ckpsource)
+  let divider_quarter = v(xquarter.i)
+  let divider_half = v(xhalf.i)
+  wrdata improve_{$phase}.txt rf hi_quarter hq_quarter hi_half hq_half lo0_quarter lo0_half clock divider_quarter divider_half
   destroy all
 end
 .endc

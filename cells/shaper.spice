@@ -1,17 +1,17 @@
 .subckt driver in out vdd vss
 xn1 m1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; input load fixed with the divider
 xp1 m1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; input load fixed with the divider
-xn2 out m1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; sharp fall, ends the pulse early
-xp2 out m1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; half the usual ratio, late rise makes the gap
+xn2 out m1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; sharp edges at two pulse gates
+xp2 out m1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; near-equal edges, the skew is in the pulse gate
 .ends driver
 
 .subckt pulse start stop out vdd vss
-xnst low start mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; output side, starts the pulse
-xnsp mid stop vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; already on when the pulse starts
-xpst low start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; holds low high outside the window
-xpsp low stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; ends the pulse, sets the duty
-xn out low vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; two 4 um switch gates, fall under 35 ps at tt
-xp out low vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; under the usual ratio, late rise adds to the gap
+xnst low start mid vss sg13_lv_nmos w=8u l=0.13u ng=2 ; output side, starts the pulse
+xnsp mid stop vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; already on when the pulse starts
+xpst low start vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; matches xpsp so all inputs load alike
+xpsp low stop vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; strong, high threshold: late start, early end
+xn out low vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ; strong, low threshold: late rise, early fall
+xp out low vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; two 4 um switch gates, rise under 40 ps at tt
 .ends pulse
 
 .subckt shaper i ib q qb lo0 lo90 lo180 lo270 vdd vss
@@ -20,7 +20,7 @@ xdib ib dib vdd vss driver
 xdq q dq vdd vss driver
 xdqb qb dqb vdd vss driver
 
-* nand then inverter: lo0 = i and qb = nor(ib, q), start input first
+* nand then inverter: lo0 = i and qb = nor(ib, q), start input next to the output
 xg0 di dqb lo0 vdd vss pulse
 xg90 dq di lo90 vdd vss pulse
 xg180 dib dq lo180 vdd vss pulse

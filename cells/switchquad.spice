@@ -11,28 +11,28 @@ xm90n rfn lo90 hqp vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm270p rfp lo270 hqp vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm270n rfn lo270 hqn vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* i hold capacitor, 15.0 pf differential
-* c = d / (2 pi (ra + ron) b) with ra 500, ron 166, d 0.188, b 3 mhz
+* i hold capacitor, 16.0 pf differential
+* c = d / (2 pi (ra + ron) b) with ra 500, ron 166, d 0.200, b 3 mhz
 * unit with its top plates on hip
-xci1 hip hin cap_cmim w=35.3u l=35.3u
-xci2 hip hin cap_cmim w=35.3u l=35.3u
-xci3 hip hin cap_cmim w=35.3u l=35.3u
-xci4 hip hin cap_cmim w=35.3u l=35.3u
+xci1 hip hin cap_cmim w=36.5u l=36.5u
+xci2 hip hin cap_cmim w=36.5u l=36.5u
+xci3 hip hin cap_cmim w=36.5u l=36.5u
+xci4 hip hin cap_cmim w=36.5u l=36.5u
 * unit with its top plates on hin
-xci5 hin hip cap_cmim w=35.3u l=35.3u
-xci6 hin hip cap_cmim w=35.3u l=35.3u
-xci7 hin hip cap_cmim w=35.3u l=35.3u
-xci8 hin hip cap_cmim w=35.3u l=35.3u
+xci5 hin hip cap_cmim w=36.5u l=36.5u
+xci6 hin hip cap_cmim w=36.5u l=36.5u
+xci7 hin hip cap_cmim w=36.5u l=36.5u
+xci8 hin hip cap_cmim w=36.5u l=36.5u
 
 * q hold capacitor, same as i
-xcq1 hqp hqn cap_cmim w=35.3u l=35.3u
-xcq2 hqp hqn cap_cmim w=35.3u l=35.3u
-xcq3 hqp hqn cap_cmim w=35.3u l=35.3u
-xcq4 hqp hqn cap_cmim w=35.3u l=35.3u
-xcq5 hqn hqp cap_cmim w=35.3u l=35.3u
-xcq6 hqn hqp cap_cmim w=35.3u l=35.3u
-xcq7 hqn hqp cap_cmim w=35.3u l=35.3u
-xcq8 hqn hqp cap_cmim w=35.3u l=35.3u
+xcq1 hqp hqn cap_cmim w=36.5u l=36.5u
+xcq2 hqp hqn cap_cmim w=36.5u l=36.5u
+xcq3 hqp hqn cap_cmim w=36.5u l=36.5u
+xcq4 hqp hqn cap_cmim w=36.5u l=36.5u
+xcq5 hqn hqp cap_cmim w=36.5u l=36.5u
+xcq6 hqn hqp cap_cmim w=36.5u l=36.5u
+xcq7 hqn hqp cap_cmim w=36.5u l=36.5u
+xcq8 hqn hqp cap_cmim w=36.5u l=36.5u
 
 * estimated wire loads, removed when drawn
 cwrfp rfp vss 5f

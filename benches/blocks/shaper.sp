@@ -23,7 +23,7 @@ xcore i ib q qb rfp rfn hip hin hqp hqn vdd 0 mixcore
 .meas tran gap270 trig v(xcore.lo270) val=0.3 fall=1 td={5*period} targ v(xcore.lo0) val=0.3 rise=1 td={5*period}
 .meas tran gap0 trig v(xcore.lo0) val=0.3 fall=1 td={5*period} targ v(xcore.lo90) val=0.3 rise=1 td={5*period}
 .meas tran gap90 trig v(xcore.lo90) val=0.3 fall=1 td={5*period} targ v(xcore.lo180) val=0.3 rise=1 td={5*period}
-.meas tran gap180 trig v(xcore.lo180) val=0.3 fall=1 td={5*period} targ v(xcore.lo270) val=0.3 rise=1 td={5*period}
+.meas tran gap180 trig v(xcore.lo180) val=0.3 fall=1 td={5.5*period} targ v(xcore.lo270) val=0.3 rise=1 td={5.5*period}
 .meas tran gap_ps param='1e12*min(min(gap270,gap0),min(gap90,gap180))'
 .meas tran width trig v(xcore.lo0) val={vdd/2} rise=1 td={5*period} targ v(xcore.lo0) val={vdd/2} fall=1 td={5*period}
 .meas tran duty param='width/period'

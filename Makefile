@@ -31,5 +31,5 @@ pending:
 	@cat signoff/pending
 
 # outside CI: the crossings of the corner ranges, recorded in doc/corners.rst
-crossings: packages
+crossings: packages gds
 	signoff run sweeps/crossings.toml -j $(JOBS)

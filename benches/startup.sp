@@ -4,12 +4,14 @@ startup: supply ramp with the bias on, first with the clock running, then with i
 .param flo=2.45e9
 .param running=1
 .param holdload=1e12
+* a held clock keeps no edges, whose breakpoints would hold the time step near 10 ps for microseconds
+.param clockperiod={running > 0 ? 1/(2*flo) : 1}
 
 vramp vdd 0 pwl(0 0 100n {vdd})
 
 * clock, 25 ps edges behind 100 ohm; held with ckp low and ckn high
-vckp ckpsource 0 pulse(0 {running*vdd} 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
-vckn cknsource 0 pulse({vdd} {(1-running)*vdd} 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
+vckp ckpsource 0 pulse(0 {running*vdd} 0 25p 25p {0.5*clockperiod-25p} {clockperiod})
+vckn cknsource 0 pulse({vdd} {(1-running)*vdd} 0 25p 25p {0.5*clockperiod-25p} {clockperiod})
 rckp ckpsource ckp 100
 rckn cknsource ckn 100
 

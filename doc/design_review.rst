@@ -103,3 +103,93 @@ Second review
      - serious
      - gain_error_db is defined as the magnitude of the difference between the model's and the extracted core's conversion gain, and is tested with both signs.
      - model.gain_error_db, pending with the model
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole chain was reviewed on its netlists and on runs made at review. The status column says what the present netlists show and which run shows it; an open item is on the signoff pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - FC1
+     - Without initial conditions on the latch nodes the divider rests with i = ib = 0 and q = qb = vdd, from its operating point and after a supply ramp with the clock running, and the whole circuit gives no output.
+     - Each latch has keepers of 0.5/1 um and a start path, two series pairs that conduct only while s and sb are level and push them apart. No bench presets a divider or shaper node; the startup bench runs its ramp with the clock running and prints lo_start_ns.
+     - Row lo_start (startup.lo_start_ns, at most 150 ns) at every corner, and every whole-circuit bench running without presets. The divider starts from its operating point and after a ramp at all four corners and at sf and fs (block bench divider_start); at ss_cold and ss_hot it starts but does not divide by two (FC2).
+   * - FC2
+     - No LO at ss_cold and ss_hot: slow divider edges and a pulse that dies inside the drivers.
+     - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider is to toggle at 5.9 GHz at the ss corners.
+     - Every row at ss_cold and ss_hot. Open: the shaper fed ideal inputs reaches 91 % of vdd at ss_hot (doc/lo_chain.rst), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
+   * - FC3
+     - Two of the 20 mismatch samples of the phase row overlap I and Q.
+     - A row of the project's configuration on sync.lo_gap_ps over the same 20 samples at tt, mean less 3 sigma at least 0.
+     - Row lo_gap_mismatch.
+   * - FC4
+     - I and Q overlap at ff_cold (gap -2.74 ps).
+     - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.
+     - Row lo_overlap at every corner, and the crossings run (doc/corners.rst). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.7 ps in a whole-circuit sync run), because the divider's skew is 3.5 to 4.5 ps there.
+   * - FC5
+     - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
+     - Sharp full-swing edges and edge-setting devices sized for matching.
+     - Row iq_phase_error, run on the extracted core. The per-block shares of the skew are not measured yet.
+   * - FC6
+     - 3.96 mW at tt against 4 mW.
+     - Switches of 4/0.13 um (166 ohm) and hold capacitors of 16.0 pF.
+     - Row power. Open: the whole circuit draws 5.2 mW at tt (divider 0.96, core 3.57, filters 0.66, bias 0.02 mW, block bench power_split), because the shaper that reaches the rail at the ss corners costs 3.6 mW.
+   * - FC7
+     - The CI may not fit a smaller machine.
+     - A budget of 180 core-minutes for the whole of .ci/run, reported in each closing note.
+     - The CI's wall time and core-minutes in the closing note.
+   * - FC8
+     - Two fitting methods, repeated wiring and parameters that change nothing.
+     - The offset bench fits the cycle map and fails on its residual and time-constant bands; improve builds its 50 % chain from the driver and switch quad cells with its one wiring difference; the dead delay parameters went.
+     - The offset and sync measurement tests, and benches/improve.sp.
+
+Reading of the revised plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - P1
+     - The duty target of 0.21 left 3.5 ps of gap.
+     - D follows from the gap; the hold capacitors are sized at the measured duty.
+     - Rows lo_overlap, lo_gap_mismatch and conv_gain. The shaper gives D = 0.202 at tt on the extracted core with ideal inputs, and the hold capacitors of 16.0 pF follow from it with Ron = 166 ohm.
+   * - P2
+     - A pulse path at fanout two dies at ss_hot, and fanout 1.4 costs the power margin.
+     - The arrangement was chosen from block benches at the four corners (doc/lo_chain.rst); the narrow pulse passes two stages.
+     - Every row at ss_hot and ss_cold, the row power and the power split. Open, as FC2 and FC6.
+   * - P3
+     - The phase budget mixed a window centre with the I/Q skew.
+     - The budget is on the I/Q skew, 0.75 ps.
+     - Row iq_phase_error. The per-block shares are not measured yet.
+   * - P4
+     - A divider that starts by itself can start in either state, which turns I and Q over together.
+     - sync, improve and offset find the state from the divider's output against the clock, rotate the phasor to match, and fail when it is neither.
+     - The measurement tests with a flipped run, a run in neither state and a stuck divider.
+   * - P5
+     - The CPU budget did not close.
+     - Faults aim at the short benches; the offset bench uses no more cycles than its fit needs; one extracted sync run was timed (2 min 40 s at tt).
+     - The CI's core-minutes in the closing note.
+   * - P6
+     - The offset bench's drift limit cannot hold.
+     - The offset bench fails on the fit's residual and time-constant bands.
+     - The offset measurement tests.
+   * - P7
+     - The filter power line was low.
+     - The budget carries 0.85 mW for the filters; the power split measures 0.66 mW.
+     - Block bench power_split.
+   * - P8
+     - A mixcore bench fed by ideal edges reads optimistic.
+     - The mixcore bench is fed by the divider cell.
+     - Row lo_overlap of signoff/mixcore.toml.

@@ -10,22 +10,49 @@ Clocked CMOS latches too slow
    C2MOS latches would not toggle at a 4 GHz clock at ss_hot, because the stacked PMOS drives the next latch's PMOS gates and a fanout-of-four delay is 77 ps at tt and 120 ps at ss_hot. The latches became pass-gate latches with loop inverters, which toggle up to a 5.1 GHz clock at ss_hot.
 
 Latch stuck with both storage nodes level
-   Near the speed limit the operating point, or a fast clock, left s equal to sb and the divider stopped. The loop is one ring of four inverters that holds that state, so minimum cross-coupled keepers stay in each latch and every bench presets the storage nodes.
+   Near the speed limit the operating point, or a fast clock, left s equal to sb and the divider stopped, and with no preset the first cut never started at all (FC1). The loop is one ring of four inverters through the four storage nodes, which holds a state with true equal to complement, and a symmetric circuit never leaves it in a noiseless run. The keepers grew to 0.5/1 um so that a level pair moves towards mid-supply within a hold phase, and a start path of two series pairs, on only while s and sb are level, chooses the direction. No bench presets a divider node any more.
+
+Start path too weak against the pass gates
+   With minimum keepers and start pairs of 0.3/0.5 um and then 1/2 um the divider stayed stuck at ss_hot (scratch runs): each transparent phase the pass gates write the level state back, and the start path could not move a node past mid-supply within one hold phase. With keepers of 0.3/0.6 um it started at tt and from its operating point at ss_hot but not after the ramp at ss_hot (block bench divider_start). Keepers of 0.5/1 um start it at every corner. Clocked keepers either stayed stuck or toggled only to 4.5 GHz at ss_hot.
 
 Other latch types
    NMOS-only writes with cross-coupled PMOS loads, NMOS pull-ups, and clocked keepers each failed at tt or at ss_hot.
 
 True-to-complement skew grows at the slow corners
-   The skew is trimmed by the output buffer's PMOS to NMOS ratio at tt, and the buffer's asymmetry grows three to four times at the ss corners (5.2 ps at ss_hot, 7.5 ps at ss_cold). Not fixed yet; it is on the pending list.
+   The skew was trimmed by the output buffer's PMOS to NMOS ratio at tt, and the buffer's asymmetry grew three to four times at the ss corners (5.2 ps at ss_hot, 7.5 ps at ss_cold). Buffers on the loop-inverter outputs gave 9.7 ps at tt; a weak cross-coupled pair across each output pair brought it to 3.5 to 4.5 ps at tt and 1.0 ps at ff_cold, but it is 5.0 to 7.4 ps at the ss corners and 17 to 21.5 ps at sf and fs (block bench divider_skew). Not fixed; on the pending list.
+
+Divider does not divide at the ss corners
+   The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. Not fixed; on the pending list.
 
 Pulse shaper
 ------------
 
 Pulse width set by a race inside the driver
-   The width is set by the NOR's series-PMOS rise, about 50 ps, into slow internal driver nodes, and the second driver node peaks at only 1.07 V. The width therefore swings with corner and mismatch, the pulses vanish at the ss corners and adjacent phases overlap at ff_cold. A stronger second stage only moved the same sensitivity into the NOR. Not fixed yet; a chain whose inner edges are far shorter than the 85 ps pulse is estimated at 0.5 to 0.8 mW more, which the 4 mW budget does not hold, so the fix needs a revised power split.
+   In the first cut (NOR first, four-stage drivers) the width was set by the NOR's series-PMOS rise into slow internal driver nodes, and the second driver node peaked at only 1.07 V. The pulses vanished at the ss corners and adjacent phases overlapped at ff_cold. The arrangement changed to drivers of the 50 % signals followed by a NAND and one inverter per phase (doc/lo_chain.rst).
 
 Window-centre skew under mismatch
-   An 8-seed block bench at tt gave 1.75 ps of window-centre skew one sigma, and the sync bench's 20-sample run gives an I/Q phase error over the 3 degree limit. The latch keepers, the NOR's NMOS devices and the first driver stage are near minimum size, and the skew is more than twice the 0.75 ps budget. Not fixed yet; the devices that set the pulse edges must grow, and the revised power split of the pulse width fix has to pay for that too.
+   An 8-seed block bench at tt gave 1.75 ps of window-centre skew one sigma on the first cut, and the sync bench's 20-sample run gave 6.90 degrees of phase error. The devices that set the pulse edges were near minimum size. The new shaper's devices are 7 to 16 um; its share of the skew is not measured yet.
+
+Skew made by slow edges grows too fast at ss
+   NOR last with drivers skewed by a weak NMOS, and NAND then inverter with the skew in the driver ratio, both gave a gap at tt (5.7 and 8.9 ps) that grew three to six times at ss, where the pulse then died, and overlapped or nearly so at ff_cold. A late copy of each signal through two inverters grew 2.5 times and overlapped at ff_cold. The skew moved into the pulse gate's thresholds, on sharp driver edges.
+
+Three-high stacks and break-before-make too slow
+   A NAND3 enabled by the previous phase's NAND output pulled its output only to 0.28 V at tt; a NOR of the NAND output and the previous switch gate, two series PMOS on the switch gate, peaked at 0.28 V at tt. Both were dropped.
+
+Pass-gate AND closes before its data arrives
+   Passing one 50 % signal through a transmission gate controlled by the next phase's signal made no pulse above 0.28 of vdd at tt and 0.46 at ss_hot: the data path trails the control path by a whole stage. Dropped.
+
+Pulse dies on the extracted core at the ss corners
+   The first landed NAND shaper (drivers of 6/8 um) reached 0.61 V at ss_hot on the extracted core, against 0.95 V on the schematic with 5 fF of wire a node: each driver output carries 19 fF of wire, which slows the edges on which the threshold skew acts, and the gap grew from 8.5 ps at tt to 44 ps at ss_hot. Drivers of 10/16 um and a stronger pulse gate give 0.98 V at ss_hot and a gap of 6.5 ps at tt and 18.5 ps at ss_hot, at 3.6 mW. The 5 % swing target at ss_hot and the power budget are not met; on the pending list.
+
+Layout
+------
+
+Pulse dies in the drawn first-cut shaper at tt
+   With the first cut's shaper drawn, its internal nets carried 5.5 to 9.2 fF of wire and the second driver node peaked at 0.52 V even from ideal inputs; with 2 fF added a node on the schematic the duty fell to 0.108, with 4 fF the pulse died. Running the nets that only the p row uses beside it cut the NOR's series node from 7.9 to 2.8 fF but did not save the pulse; the shaper was redesigned and is now sized on the extracted core.
+
+RF wiring over its share
+   The RF nets first carried 13.1 fF a leg of wire. An empty track after each RF net brought them to 8.3 fF; spreading every channel track apart lengthened the stubs and was dropped.
 
 Channel filter
 --------------

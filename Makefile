@@ -2,14 +2,14 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages sim test check pending crossings
+.PHONY: all packages sim test check pending crossings gds
 
 all: check
 
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-sim: packages
+sim: packages gds
 	signoff sim signoff/ovamix.toml sync --corner tt --samples 0 -j $(JOBS)
 
 test: packages

@@ -1,5 +1,8 @@
 improve: the quarter-duty chain against the same core fed a 50 % lo
 .include ../cells/ovamix.spice
+* the 50 % chain is not drawn, so it takes the driver and switch quad schematics, without wire loads
+.include ../cells/shaper.spice
+.include ../cells/switchquad.spice
 
 * the one wiring difference: the switch gates take the drivers straight from the divider, with no nor gates
 .subckt halfcore i ib q qb rfp rfn hip hin hqp hqn vdd vss

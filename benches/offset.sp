@@ -41,30 +41,47 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.hip) v(xdut.hin) v(xdut.hqp) v(xdut.hqn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xcore.lo0)
 save v(ckpsource) v(xdut.i)
-foreach preset plus minus cross
-  if $preset eq plus
-    alterparam signi = 1
-    alterparam signq = 1
-  end
-  if $preset eq minus
-    alterparam signi = -1
-    alterparam signq = -1
-  end
-  if $preset eq cross
-    alterparam signi = 1
-    alterparam signq = -1
-  end
-  reset
-  tran 1p 13n 0 2p
-  let hi = v(xdut.hip) - v(xdut.hin)
-  let hq = v(xdut.hqp) - v(xdut.hqn)
-  let oi = v(ifip) - v(ifin)
-  let oq = v(ifqp) - v(ifqn)
-  let lo0 = v(xdut.xcore.lo0)
-  let clock = v(ckpsource)
-  let divider = v(xdut.i)
-  wrdata offset_{$preset}.txt hi hq oi oq lo0 clock divider
-  destroy all
-end
+* presets plus, minus and cross
+alterparam signi = 1
+alterparam signq = 1
+reset
+tran 1p 13n 0 2p
+let hi = v(xdut.hip) - v(xdut.hin)
+let hq = v(xdut.hqp) - v(xdut.hqn)
+let oi = v(ifip) - v(ifin)
+let oq = v(ifqp) - v(ifqn)
+let lo0 = v(xdut.xcore.lo0)
+let clock = v(ckpsource)
+let divider = v(xdut.i)
+wrdata offset_plus.txt hi hq oi oq lo0 clock divider
+destroy all
+
+alterparam signi = -1
+alterparam signq = -1
+reset
+tran 1p 13n 0 2p
+let hi = v(xdut.hip) - v(xdut.hin)
+let hq = v(xdut.hqp) - v(xdut.hqn)
+let oi = v(ifip) - v(ifin)
+let oq = v(ifqp) - v(ifqn)
+let lo0 = v(xdut.xcore.lo0)
+let clock = v(ckpsource)
+let divider = v(xdut.i)
+wrdata offset_minus.txt hi hq oi oq lo0 clock divider
+destroy all
+
+alterparam signi = 1
+alterparam signq = -1
+reset
+tran 1p 13n 0 2p
+let hi = v(xdut.hip) - v(xdut.hin)
+let hq = v(xdut.hqp) - v(xdut.hqn)
+let oi = v(ifip) - v(ifin)
+let oq = v(ifqp) - v(ifqn)
+let lo0 = v(xdut.xcore.lo0)
+let clock = v(ckpsource)
+let divider = v(xdut.i)
+wrdata offset_cross.txt hi hq oi oq lo0 clock divider
+destroy all
 .endc
 .end

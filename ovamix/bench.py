@@ -143,19 +143,25 @@ def ota(folder: Path):
 
 
 def startup(folder: Path):
-    waveform = read_wrdata(folder / "startup_lo.txt", "time")
-    lo_start = lo_start_time(
-        waveform.scale, waveform.real("vsupply"), waveform.real("clock"), {name: waveform.real(name) for name in lo_phases}
-    )
-
+    # settling is judged apart from the lo, so a missing lo takes away only lo_start_ns
     waveform = read_wrdata(folder / "startup.txt", "time")
     common_modes = {name: waveform.real(name) for name in ("cmi", "cmq")}
     settle = settle_time(waveform.scale, waveform.real("vsupply"), common_modes)
-
+    figures = {}
     notes = []
     if settle < 0:
         notes.append("common mode settled before the supply reached 90 %")
-    return {"lo_start_ns": 1e9 * lo_start, "settle_ns": 1e9 * settle}, notes
+    waveform = read_wrdata(folder / "startup_lo.txt", "time")
+    try:
+        lo_start = lo_start_time(
+            waveform.scale, waveform.real("vsupply"), waveform.real("clock"),
+            {name: waveform.real(name) for name in lo_phases},
+        )
+        figures["lo_start_ns"] = 1e9 * lo_start
+    except MeasurementError as error:
+        notes.append(f"no lo_start_ns: {error}")
+    figures["settle_ns"] = 1e9 * settle
+    return figures, notes
 
 
 benches = {"sync": sync, "improve": improve, "offset": offset, "ota": ota, "startup": startup}

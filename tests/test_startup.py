@@ -58,7 +58,19 @@ def run(folder):
 
 
 def lo_start(folder):
-    return bench.startup(folder)[0]["lo_start_ns"]
+    figures, notes = bench.startup(folder)
+    if "lo_start_ns" not in figures:
+        raise MeasurementError("; ".join(notes))
+    return figures["lo_start_ns"]
+
+
+def test_missing_lo_keeps_the_settling(tmp_path, capsys):
+    folder = write_startup(tmp_path, lo=lo_columns(120e-9, swing=0.85))
+    assert bench.main(["startup", str(folder)]) == 0
+    printed = capsys.readouterr()
+    assert "settle_ns = " in printed.out
+    assert "lo_start_ns" not in printed.out
+    assert "no lo_start_ns" in printed.err
 
 
 def test_lo_start_is_the_first_full_cycle(tmp_path):

@@ -1,6 +1,6 @@
 # ovamix
 
-ovamix is the quadrature down-conversion mixer of a 2.45 GHz IEEE 802.15.4 low-IF receiver in IHP SG13G2. Eight NMOS switches sample the differential RF onto an I and a Q hold capacitor. They are driven by four LO phases of duty cycle just below 1/4, which NOR gates make from a quadrature divide-by-two of a 4.9 GHz clock. No I switch is ever on together with a Q switch, so each hold capacitor sees the RF only through its own window and the core approaches the gain of an ideal sampler. A first-order active-RC filter of 20 dB follows each channel. All devices are sg13_lv transistors at 1.2 V, cap_cmim capacitors and rppd resistors.
+ovamix is the quadrature down-conversion mixer of a 2.45 GHz IEEE 802.15.4 low-IF receiver in IHP SG13G2. Eight NMOS switches sample the differential RF onto an I and a Q hold capacitor. They are driven by four LO phases of duty cycle just below 1/4, which a NAND gate and an inverter per phase make from a quadrature divide-by-two of a 4.9 GHz clock. No I switch is ever on together with a Q switch, so each hold capacitor sees the RF only through its own window and the core approaches the gain of an ideal sampler. A first-order active-RC filter of 20 dB follows each channel. All devices are sg13_lv transistors at 1.2 V, cap_cmim capacitors and rppd resistors.
 
 ```
  ckp,ckn ──► divider ──i,q,ib,qb──► shaper ──lo0..lo270──► switchquad ──hip,hin──► chfilter (I) ──► ifip,ifin
@@ -48,7 +48,7 @@ The Q filter's gain and pole equal the I filter's on the schematic. At tt the sy
 
 ## Use
 
-`make sim` runs the sync bench on the whole circuit at the typical corner and prints its figures. `make check` runs the measurement tests, then `signoff run` on every configuration in signoff/, then prints the list of open items in signoff/pending. `make test` runs the tests alone. `.ci/run` installs what the checks use and calls `make check`.
+`make sim` runs the sync bench on the whole circuit at the typical corner and prints its figures. `make gds` draws mixcore into build/gds/mixcore.gds. `make check` runs the measurement tests, draws mixcore, then runs `signoff run` on every configuration in signoff/ (ovamix, judged with the extracted mixcore and the other cells as schematics, and mixcore, with its DRC, LVS, extraction and own row), then prints the list of open items in signoff/pending. `make crossings` runs the crossings of the corner ranges outside CI (doc/corners.rst). `make test` runs the tests alone. `.ci/run` installs what the checks use and calls `make check`.
 
 The project needs `signoff`, its sign-off command, together with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list.
 
@@ -57,8 +57,10 @@ The project needs `signoff`, its sign-off command, together with ngspice 45 and 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit file a block, and the top cell ovamix |
-| benches | the ngspice decks that signoff runs |
+| layout | the script that draws mixcore with the kit's PCells from its netlists, and the one that draws its picture |
+| sweeps | configurations run outside CI: block benches while designing, and the crossings of the corner ranges |
+| benches | the ngspice decks that signoff runs; benches/blocks holds the block benches |
 | ovamix | the measurement code that reads the decks' waveforms and prints figures |
 | tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the design review table and the design failures |
+| doc | the LO chain, the corner crossings, the design review table, the design failures and the layout pictures |

@@ -86,3 +86,12 @@ Hold fit blind to charge carried between I and Q
 
 50 % chain does not settle as one exponential
    With a 50 % LO every window joins an I and a Q capacitor through an RF node, so the half-duty chain's hold voltages have a fast coupled mode of about 6 ns and the single-exponential fit failed its time-constant band. The cycle map above fits both chains, with a band of its own for the 50 % chain.
+
+Planted switch fault refused by the layout script
+   The planted fault swapped_q_pair crossed the Q switches' hold plates in cells/switchquad.spice. Since mixcore is drawn from its netlist, the fault's copy is redrawn, and the layout script refuses a Q side that is no mirror of the I side, so the fault's build failed and caught nothing (CI run of 2026-12-23). The fault now swaps the Q hold pair where it reaches the filter in the top cell, which the sync bench reads as a swapped Q sign.
+
+Offset presets never set
+   The offset deck chose its presets with ``if $preset eq plus``, which ngspice reads as a vector named plus, so every run failed (crossings run of 2026-12-23). The three presets are now written out in turn.
+
+Held clock ran at a 10 ps time step
+   The startup bench held the clock with a zero-swing pulse source, whose edges still set breakpoints every 102 ps, so the 2.5 us settling run took 8 minutes at tt. With the clock held, its period is now one second.

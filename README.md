@@ -23,28 +23,31 @@ ovamix is the quadrature down-conversion mixer of a 2.45 GHz IEEE 802.15.4 low-I
 
 ## Results
 
-All figures below come from one `signoff run signoff/ovamix.toml` on 2026-12-23, on the schematic (no block is drawn yet, so none is from an extracted layout, and the model is not built). Schematics carry estimated wire loads and the kit's junction areas. A dash means that the bench could not run at that corner, because the shaper makes no LO pulses at ss_cold and ss_hot.
+The figures below come from the CI run of `signoff run signoff/ovamix.toml` on a fresh clone on 2026-12-23. mixcore is the extracted layout (capacitance only) and the divider, filters and bias are schematics, so a row marked "extracted" ran on the extracted core within a schematic chain; the rest ran on schematics. No block but mixcore is drawn, and the model is not built. A dash means that the bench had no value at that corner: at ss_cold and ss_hot the divider does not divide by two with a 4.9 GHz clock, so there is no divided LO.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Conversion gain to the hold capacitors, sync.conv_gain_db | -3.5 dB min | -1.44 | - | - | -2.05 |
-| Gain to the outputs, sync.chain_gain_db | 16.5 dB min | 18.34 | - | - | 17.76 |
-| Least LO gap at 0.3 V, sync.lo_gap_ps | 0 ps min | 8.79 | - | - | -2.74 |
-| Improvement over a 50 % LO, improve.improvement_db | 2 dB min | 18.39 | | | |
-| I/Q phase error, 3 sigma of 20 samples, sync.iq_phase_err_deg | 3 deg max | 6.90 | | | |
-| Offset I, 3 sigma of 12 samples, offset.offset_i_mv | 12 mV max | 4.5 | - | - | 5.4 |
-| Offset Q, 3 sigma of 12 samples, offset.offset_q_mv | 12 mV max | 3.1 | - | - | 3.3 |
-| OTA phase margin, differential, ota.pm_dm_deg | 55 deg min | 77.7 | 73.8 | 75.9 | 79.2 |
-| OTA phase margin, common mode, ota.pm_cm_deg | 55 deg min | 74.0 | 74.9 | 74.8 | 73.1 |
-| Start-up, startup.settle_ns | 2000 ns max | 601 | 601 | 694 | 526 |
-| Supply power, sync.power_mw | 4 mW max | 3.96 | | | |
-| Filter gain, ota.filter_gain_i_db | 19.65 to 20.35 dB | 19.77 | 19.81 | 19.74 | 19.81 |
-| Filter pole, ota.filter_pole_i_mhz | 2.1 to 3.9 MHz | 2.96 | 2.49 | 2.39 | 3.76 |
-| Image rejection, model | 28 dB min | not built | | | |
-| Model against transistors, model | 0.5 dB max | not built | | | |
-| Noise figure, model, stretch | 12 dB max | not built | | | |
+| Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Conversion gain to the hold capacitors, sync.conv_gain_db | -3.5 dB min | extracted | -1.07 | - | - | -1.08 |
+| Gain to the outputs, sync.chain_gain_db | 16.5 dB min | extracted | 18.70 | - | - | 18.72 |
+| Least LO gap at 0.3 V, sync.lo_gap_ps | 0 ps min | extracted | 1.71 | - | - | 6.10 |
+| Duty at half swing, sync.duty | | extracted | 0.213 | - | - | 0.210 |
+| Improvement over a 50 % LO, improve.improvement_db | 2 dB min | extracted | 14.50 | | | |
+| I/Q phase error, 3 sigma of 20 samples, sync.iq_phase_err_deg | 3 deg max | extracted | -4.06 to 3.47 | | | |
+| Least gap, mean less 3 sigma of the same samples, sync.lo_gap_ps | 0 ps min | extracted | -7.10 | | | |
+| Offset I, 3 sigma of 12 samples about the mean, offset.offset_i_mv | 12 mV max | extracted | -3.6 to 5.5 | - | - | -4.2 to 6.0 |
+| Offset Q, 3 sigma of 12 samples about the mean, offset.offset_q_mv | 12 mV max | extracted | -4.0 to 3.3 | - | - | -5.1 to 3.9 |
+| OTA phase margin, differential, ota.pm_dm_deg | 55 deg min | schematic | 77.7 | 73.8 | 75.9 | 79.2 |
+| OTA phase margin, common mode, ota.pm_cm_deg | 55 deg min | schematic | 74.0 | 74.9 | 74.8 | 73.1 |
+| LO start from the ramp, startup.lo_start_ns | 150 ns max | extracted | 87.3 | - | - | 84.5 |
+| Start-up, startup.settle_ns | 2000 ns max | extracted | 601 | 601 | 694 | 526 |
+| Supply power, sync.power_mw | 4 mW max | extracted | 5.19 | | | |
+| Filter gain, ota.filter_gain_i_db | 19.65 to 20.35 dB | schematic | 19.77 | 19.81 | 19.74 | 19.81 |
+| Filter pole, ota.filter_pole_i_mhz | 2.1 to 3.9 MHz | schematic | 2.96 | 2.49 | 2.39 | 3.76 |
+| Image rejection, model | 28 dB min | | not built | | | |
+| Model against transistors, model | 0.5 dB max | | not built | | | |
+| Noise figure, model, stretch | 12 dB max | | not built | | | |
 
-The Q filter's gain and pole equal the I filter's on the schematic. At tt the sync bench also gives a duty cycle of 0.197 at half swing, a hold time constant of 45.9 ns (a sampler bandwidth of 3.47 MHz) and an image rejection of 80.5 dB without mismatch. The OTA's differential loop gain at DC is 32.2 dB at tt. The open rows, with their reasons, are in signoff/pending.
+The Q filter's gain and pole equal the I filter's. At tt the sync bench also gives a hold time constant of 48.9 ns (a sampler bandwidth of 3.25 MHz) and an image rejection of 62.7 dB without mismatch. Of the 5.19 mW at tt the divider draws 0.96 mW, the shaper and switch gates 3.57 mW, the filters 0.66 mW and the bias 0.02 mW (block bench power_split, outside CI). The drawn core, from `signoff run signoff/mixcore.toml` in the same CI run, passes DRC, LVS and extraction; it is 29,601 um2 with 667 fF of wiring, and its own bench, fed by the divider cell, gives a gap of 1.84 ps at tt and 6.22 ps at ff_cold and no LO at ss_hot. doc/lo_chain.rst gives the LO chain's block figures, doc/corners.rst the crossings, and signoff/pending every open row with its reason.
 
 ## Use
 

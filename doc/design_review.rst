@@ -132,7 +132,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC4
      - I and Q overlap at ff_cold (gap -2.74 ps).
      - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.
-     - Row lo_overlap at every corner, and the crossings run (doc/corners.rst). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.7 ps in a whole-circuit sync run), because the divider's skew is 3.5 to 4.5 ps there.
+     - Row lo_overlap at every corner, and the crossings run (doc/corners.rst). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.71 ps in the sync run of the CI run of 2026-12-23, extracted mixcore), because the divider's skew is 3.5 to 4.5 ps there.
    * - FC5
      - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
      - Sharp full-swing edges and edge-setting devices sized for matching.
@@ -140,7 +140,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC6
      - 3.96 mW at tt against 4 mW.
      - Switches of 4/0.13 um (166 ohm) and hold capacitors of 16.0 pF.
-     - Row power. Open: the whole circuit draws 5.2 mW at tt (divider 0.96, core 3.57, filters 0.66, bias 0.02 mW, block bench power_split), because the shaper that reaches the rail at the ss corners costs 3.6 mW.
+     - Row power. Open: the whole circuit draws 5.19 mW at tt in the CI run's sync bench (extracted mixcore); block bench power_split, on the same netlists, splits it into divider 0.96, core 3.57, filters 0.66 and bias 0.02 mW, because the shaper that reaches the rail at the ss corners costs 3.6 mW.
    * - FC7
      - The CI may not fit a smaller machine.
      - A budget of 180 core-minutes for the whole of .ci/run, reported in each closing note.
@@ -179,7 +179,7 @@ Reading of the revised plan
      - The measurement tests with a flipped run, a run in neither state and a stuck divider.
    * - P5
      - The CPU budget did not close.
-     - Faults aim at the short benches; the offset bench uses no more cycles than its fit needs; one extracted sync run was timed (2 min 40 s at tt).
+     - Faults aim at the short benches; the offset bench uses no more cycles than its fit needs; one sync run with the extracted core was timed (2 min 40 s at tt, signoff sim outside CI).
      - The CI's core-minutes in the closing note.
    * - P6
      - The offset bench's drift limit cannot hold.
@@ -187,7 +187,7 @@ Reading of the revised plan
      - The offset measurement tests.
    * - P7
      - The filter power line was low.
-     - The budget carries 0.85 mW for the filters; the power split measures 0.66 mW.
+     - The budget carries 0.85 mW for the filters; block bench power_split (extracted mixcore, schematic filters) measures 0.66 mW.
      - Block bench power_split.
    * - P8
      - A mixcore bench fed by ideal edges reads optimistic.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while designing, its cause and the fix. The figures of the block notes come from plain ngspice block benches run on the schematic while designing, outside CI, at the corner named; those of the bench notes name their run.
+Each note gives a failure met while designing, its cause and the fix. The figures of the block notes come from plain ngspice block benches run while designing, outside CI, at the corner named, on the schematic unless the note names the extracted core; those of the bench notes name their run.
 
 Divider
 -------
@@ -22,7 +22,7 @@ True-to-complement skew grows at the slow corners
    The skew was trimmed by the output buffer's PMOS to NMOS ratio at tt, and the buffer's asymmetry grew three to four times at the ss corners (5.2 ps at ss_hot, 7.5 ps at ss_cold). Buffers on the loop-inverter outputs gave 9.7 ps at tt; a weak cross-coupled pair across each output pair brought it to 3.5 to 4.5 ps at tt and 1.0 ps at ff_cold, but it is 5.0 to 7.4 ps at the ss corners and 17 to 21.5 ps at sf and fs (block bench divider_skew). Not fixed; on the pending list.
 
 Divider does not divide at the ss corners
-   The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. Not fixed; on the pending list.
+   The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. A start path gated by the hold phase of the clock, a three-high NMOS stack with minimum keepers that cannot fight the pass gates, stayed stuck at ss_hot from the operating point and after the ramp, with loop inverters of 2/4 um (which then no longer divided at 4.9 GHz) and of 3.5/5 um (which divided at 4.9 GHz but not at 5.0 GHz) (block benches divider_start and divider_toggle, schematic). Not fixed; on the pending list.
 
 Pulse shaper
 ------------

@@ -41,47 +41,25 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.hip) v(xdut.hin) v(xdut.hqp) v(xdut.hqn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xcore.lo0)
 save v(ckpsource) v(xdut.i)
-* presets plus, minus and cross
-alterparam signi = 1
-alterparam signq = 1
-reset
-tran 1p 13n 0 2p
-let hi = v(xdut.hip) - v(xdut.hin)
-let hq = v(xdut.hqp) - v(xdut.hqn)
-let oi = v(ifip) - v(ifin)
-let oq = v(ifqp) - v(ifqn)
-let lo0 = v(xdut.xcore.lo0)
-let clock = v(ckpsource)
-let divider = v(xdut.i)
-wrdata offset_plus.txt hi hq oi oq lo0 clock divider
-destroy all
-
-alterparam signi = -1
-alterparam signq = -1
-reset
-tran 1p 13n 0 2p
-let hi = v(xdut.hip) - v(xdut.hin)
-let hq = v(xdut.hqp) - v(xdut.hqn)
-let oi = v(ifip) - v(ifin)
-let oq = v(ifqp) - v(ifqn)
-let lo0 = v(xdut.xcore.lo0)
-let clock = v(ckpsource)
-let divider = v(xdut.i)
-wrdata offset_minus.txt hi hq oi oq lo0 clock divider
-destroy all
-
-alterparam signi = 1
-alterparam signq = -1
-reset
-tran 1p 13n 0 2p
-let hi = v(xdut.hip) - v(xdut.hin)
-let hq = v(xdut.hqp) - v(xdut.hqn)
-let oi = v(ifip) - v(ifin)
-let oq = v(ifqp) - v(ifqn)
-let lo0 = v(xdut.xcore.lo0)
-let clock = v(ckpsource)
-let divider = v(xdut.i)
-wrdata offset_cross.txt hi hq oi oq lo0 clock divider
-destroy all
+* presets plus, minus and cross, one run each
+let run = 0
+foreach file offset_plus.txt offset_minus.txt offset_cross.txt
+  let run = run + 1
+  let plusi = 1 - 2*(run eq 2)
+  let plusq = 1 - 2*(run gt 1)
+  alterparam signi = $&plusi
+  alterparam signq = $&plusq
+  reset
+  tran 1p 13n 0 2p
+  let hi = v(xdut.hip) - v(xdut.hin)
+  let hq = v(xdut.hqp) - v(xdut.hqn)
+  let oi = v(ifip) - v(ifin)
+  let oq = v(ifqp) - v(ifqn)
+  let lo0 = v(xdut.xcore.lo0)
+  let clock = v(ckpsource)
+  let divider = v(xdut.i)
+  wrdata $file hi hq oi oq lo0 clock divider
+  destroy all
+end
 .endc
 .end

@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages sim test check pending crossings gds
+.PHONY: all packages sim test check pending crossings skew gds
 
 all: check
 
@@ -33,3 +33,7 @@ pending:
 # outside CI: the crossings of the corner ranges, recorded in doc/corners.rst
 crossings: packages gds
 	signoff run sweeps/crossings.toml -j $(JOBS)
+
+# outside CI: each block's share of the I/Q skew, 20 mismatch samples at tt on the schematics
+skew: packages
+	signoff run sweeps/skew.toml -j $(JOBS)

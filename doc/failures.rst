@@ -91,7 +91,13 @@ Planted switch fault refused by the layout script
    The planted fault swapped_q_pair crossed the Q switches' hold plates in cells/switchquad.spice. Since mixcore is drawn from its netlist, the fault's copy is redrawn, and the layout script refuses a Q side that is no mirror of the I side, so the fault's build failed and caught nothing (CI run of 2026-12-23). The fault now swaps the Q hold pair where it reaches the filter in the top cell, which the sync bench reads as a swapped Q sign.
 
 Offset presets never set
-   The offset deck chose its presets with ``if $preset eq plus``, which ngspice reads as a vector named plus, so every run failed (crossings run of 2026-12-23). The three presets are now written out in turn.
+   The offset deck chose its presets with ``if $preset eq plus``, which ngspice reads as a vector named plus, so every run failed (crossings run of 2026-12-23). The three presets were written out in turn, and now a loop over the three file names sets the signs from a run counter. A first form of that loop wrote ``offset_$preset.txt``, which ngspice reads as a variable named ``preset.txt``, and the run failed (offset bench, tt).
+
+Mismatch draws shifted between the skew bench's variants
+   The skew bench turns mismatch off outside one block with the kit's instance parameter mm_ok=0. A device with mm_ok=0 takes no random draw, so every later device drew another value and the variants were not comparable. Each such device now has a grounded twin with mm_ok=1 right after it, which takes its draws; the threshold offsets of each block's devices then match between the variant with all mismatch and that block's variant (seed 1).
+
+Skew bench counted too few cycles
+   A 3.3 ns run gave only two whole LO cycles in the driver variant, and the bench wrote its waveforms without column names. The windows now start a quarter period before the first lo0 edge counted, the run ends at 3.5 ns, and the deck sets wr_vecnames and wr_singlescale.
 
 Held clock ran at a 10 ps time step
    The startup bench held the clock with a zero-swing pulse source, whose edges still set breakpoints every 102 ps, so the 2.5 us settling run took 8 minutes at tt. With the clock held, its period is now one second.

@@ -24,6 +24,15 @@ True-to-complement skew grows at the slow corners
 Divider does not divide at the ss corners
    The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. A start path gated by the hold phase of the clock, a three-high NMOS stack with minimum keepers that cannot fight the pass gates, stayed stuck at ss_hot from the operating point and after the ramp, with loop inverters of 2/4 um (which then no longer divided at 4.9 GHz) and of 3.5/5 um (which divided at 4.9 GHz but not at 5.0 GHz) (block benches divider_start and divider_toggle, schematic). Not fixed; on the pending list.
 
+Writes on both rails hold a level ring
+   A latch whose storage nodes are written by clocked stacks on both rails (NMOS 4 um over 4 um, PMOS 9 um over 9 um, minimum keepers) divides up to 5.4 GHz at ss_hot and 5.2 GHz at ss_cold, with 0.8 to 1.3 ps of skew at tt, ss and ff_cold and 1.06 mW at tt, and it starts from its operating point at every corner. After the 100 ns supply ramp it stays stuck at all six corners: one latch rests with both nodes low, the other with both high, and each writes the other back in every transparent phase (block benches divider_start, divider_toggle, divider_skew, schematic). Start pairs in both latches of 0.3/0.6 to 1/2 um push the two latches towards states that contradict each other in the mirror ring and stayed stuck; keepers of 0.6/1.2 um with a 1/2 um start in the master started it at tt but lost the division at 4.9 GHz at ss; clocked keepers stayed stuck. Not built; the present divider stays.
+
+Start pushes too slow within a hold phase
+   Start pairs made to agree (the master's two pairs both on msb, the slave's NMOS pair on ss and PMOS pair on ssb), of 1/0.5 and 3/1.5 um, raised msb only to 0.27 and 0.39 V within a 100 ps hold phase at ss_hot after the ramp, and the next transparent phase wrote it back (scratch runs). A slow NOR detector of a level pair driving a 1 or 3 um NMOS on the other latch's s released as soon as the latch began to move, so ss dipped only to 0.3 to 0.6 V each hold phase; with a slow release as well the ring moved to its mirror state and stuck there with the detector at 0.6 to 0.78 V (scratch runs, ss_hot).
+
+Writes through NMOS stacks alone too slow
+   Storage by cross-coupled inverters (1/1 to 1/3 um) written through NMOS stacks of 2 to 5 um did not divide at tt at 4.9 GHz: the written node stalls at 0.25 to 0.34 V against the storage PMOS, and the other node rises through that PMOS alone in 100 to 150 ps (scratch runs). With loop inverters driving the next stacks a state with both nodes of every latch low appeared. A shared clock device per latch shorted s to sb whenever the data changed during hold, so the outputs swung only 0.33 to 1.06 V. NMOS pass gates into a cross-coupled pair divided by six at ss_hot. Larger stacks (8 um NMOS, 14 to 18 um PMOS) reached 5.5 GHz at ss_hot at 1.44 mW and collapsed into the level ring at 5.7 to 5.9 GHz: one rail-to-rail transition of a node that drives the next latch's data gates takes about 70 ps at ss_hot at any scale.
+
 Pulse shaper
 ------------
 
@@ -44,6 +53,15 @@ Pass-gate AND closes before its data arrives
 
 Pulse dies on the extracted core at the ss corners
    The first landed NAND shaper (drivers of 6/8 um) reached 0.61 V at ss_hot on the extracted core, against 0.95 V on the schematic with 5 fF of wire a node: each driver output carries 19 fF of wire, which slows the edges on which the threshold skew acts, and the gap grew from 8.5 ps at tt to 44 ps at ss_hot. Drivers of 10/16 um and a stronger pulse gate give 0.98 V at ss_hot and a gap of 6.5 ps at tt and 18.5 ps at ss_hot, at 3.6 mW. The 5 % swing target at ss_hot and the power budget are not met; on the pending list.
+
+Skew at the limit closes the gap
+   With the divider's true-to-complement skew at its 2 ps target, the shaper of 10/16 um drivers gave a least gap of 4.0 to 4.7 ps at tt and ff_cold, and with early complements at ss_hot lo0 did not reach 0.9 of vdd (block benches shaper_late and shaper_early, extracted core). A weaker start PMOS (4 um) and a stronger stop PMOS (20 um) in the NAND, a final inverter of 9/9 um and drivers of 8/14 um give 5.2 ps or more under either skew at tt, ff_cold and ss_hot, the switch gates within 5 % of the rail at ss_hot, and 0.18 mW less (doc/lo_chain.rst).
+
+Scaled-down shapers race or die
+   NAND and inverter shapers scaled to 2 to 2.9 mW (drivers 5/8 to 6/10 um, NAND 4/8 to 6/10 um) either overlapped at tt or lost the pulse at ss_hot, and a random search of 44 sizings between 1.8 and 2.9 mW found none that did neither (scratch decks with the extracted wire loads scaled by 0.6). The NAND's NMOS grown to 10 and 11 um with the built sizes brought the NAND node to the rail at ss_hot but cut the gap to 2.3 to 2.6 ps at tt (block bench shaper, extracted core). Not fixed: the shaper and switch gates draw 3.4 mW against 1.8 mW.
+
+Other arrangements within the power budget
+   NOR last straight from the drivers overlapped or peaked at 0.79 of vdd at ss_hot. A final pull-up whose source is a driver output (1.67 mW) sagged with its source and peaked at 0.70 of vdd at ss_hot. An extra pull-down driven by the next phase fought the inverter's PMOS. Taking the stop from the first stage, or the NAND straight from it, made the pulse end late (overlaps of 16 to 87 ps) because the 2/4 um input stage is slow. A NOR with an inverted start input, whose boundaries come from one edge and so do not see the divider's skew, peaked at 0.87 of vdd at best at ss_hot with a gap of 0.4 ps (scratch decks).
 
 Layout
 ------

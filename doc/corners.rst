@@ -77,4 +77,4 @@ The four corners of the configuration (tt, ss_cold, ss_hot, ff_cold) pair slow t
      - 87.3
      - 548
 
-Every crossing meets conv_gain, function, offset, startup and lo_start. The gap at sf is -1.65 ps, an overlap that misses lo_overlap: there the divider's true-to-complement skew is 20.7 ps at its outputs (doc/lo_chain.rst). The gap at ss_cold_high is 0.15 ps, positive but far under the 5 ps target. Power is over the 4 mW limit at every crossing but ff_hot_low; it is not a row of this run. The misses are on the pending list.
+Every crossing meets conv_gain, function, offset, startup and lo_start. The gap at sf is -1.65 ps, an overlap that misses lo_overlap: there the divider's true-to-complement skew is 20.7 ps at its outputs (LO chain). The gap at ss_cold_high is 0.15 ps, positive but far under the 5 ps target. Power is over the 4 mW limit at every crossing but ff_hot_low; it is not a row of this run. The misses are on the pending list.

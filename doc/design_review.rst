@@ -124,7 +124,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC2
      - No LO at ss_cold and ss_hot: slow divider edges and a pulse that dies inside the drivers.
      - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider is to toggle at 5.9 GHz at the ss corners.
-     - Every row at ss_cold and ss_hot. Open: the shaper fed ideal inputs reaches 91 % of vdd at ss_hot (doc/lo_chain.rst), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
+     - Every row at ss_cold and ss_hot. Open: the shaper fed ideal inputs reaches 91 % of vdd at ss_hot (LO chain), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
    * - FC3
      - Two of the 20 mismatch samples of the phase row overlap I and Q.
      - A row of the project's configuration on sync.lo_gap_ps over the same 20 samples at tt, mean less 3 sigma at least 0.
@@ -132,7 +132,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC4
      - I and Q overlap at ff_cold (gap -2.74 ps).
      - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.
-     - Row lo_overlap at every corner, and the crossings run (doc/corners.rst). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.71 ps in the sync run of the CI run of 2026-12-23, extracted mixcore), because the divider's skew is 3.5 to 4.5 ps there.
+     - Row lo_overlap at every corner, and the crossings run (Corner crossings). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.71 ps in the sync run of the CI run of 2026-12-23, extracted mixcore), because the divider's skew is 3.5 to 4.5 ps there.
    * - FC5
      - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
      - Sharp full-swing edges and edge-setting devices sized for matching.
@@ -167,7 +167,7 @@ Reading of the revised plan
      - Rows lo_overlap, lo_gap_mismatch and conv_gain. The shaper gives D = 0.202 at tt on the extracted core with ideal inputs, and the hold capacitors of 16.0 pF follow from it with Ron = 166 ohm.
    * - P2
      - A pulse path at fanout two dies at ss_hot, and fanout 1.4 costs the power margin.
-     - The arrangement was chosen from block benches at the four corners (doc/lo_chain.rst); the narrow pulse passes two stages.
+     - The arrangement was chosen from block benches at the four corners (LO chain); the narrow pulse passes two stages.
      - Every row at ss_hot and ss_cold, the row power and the power split. Open, as FC2 and FC6.
    * - P3
      - The phase budget mixed a window centre with the I/Q skew.

@@ -37,7 +37,7 @@ Pulse shaper
 ------------
 
 Pulse width set by a race inside the driver
-   In the first cut (NOR first, four-stage drivers) the width was set by the NOR's series-PMOS rise into slow internal driver nodes, and the second driver node peaked at only 1.07 V. The pulses vanished at the ss corners and adjacent phases overlapped at ff_cold. The arrangement changed to drivers of the 50 % signals followed by a NAND and one inverter per phase (doc/lo_chain.rst).
+   In the first cut (NOR first, four-stage drivers) the width was set by the NOR's series-PMOS rise into slow internal driver nodes, and the second driver node peaked at only 1.07 V. The pulses vanished at the ss corners and adjacent phases overlapped at ff_cold. The arrangement changed to drivers of the 50 % signals followed by a NAND and one inverter per phase (LO chain).
 
 Window-centre skew under mismatch
    An 8-seed block bench at tt gave 1.75 ps of window-centre skew one sigma on the first cut, and the sync bench's 20-sample run gave 6.90 degrees of phase error. The devices that set the pulse edges were near minimum size. The new shaper's devices are 7 to 16 um; its share of the skew is not measured yet.
@@ -55,7 +55,7 @@ Pulse dies on the extracted core at the ss corners
    The first landed NAND shaper (drivers of 6/8 um) reached 0.61 V at ss_hot on the extracted core, against 0.95 V on the schematic with 5 fF of wire a node: each driver output carries 19 fF of wire, which slows the edges on which the threshold skew acts, and the gap grew from 8.5 ps at tt to 44 ps at ss_hot. Drivers of 10/16 um and a stronger pulse gate give 0.98 V at ss_hot and a gap of 6.5 ps at tt and 18.5 ps at ss_hot, at 3.6 mW. The 5 % swing target at ss_hot and the power budget are not met; on the pending list.
 
 Skew at the limit closes the gap
-   With the divider's true-to-complement skew at its 2 ps target, the shaper of 10/16 um drivers gave a least gap of 4.0 to 4.7 ps at tt and ff_cold, and with early complements at ss_hot lo0 did not reach 0.9 of vdd (block benches shaper_late and shaper_early, extracted core). A weaker start PMOS (4 um) and a stronger stop PMOS (20 um) in the NAND, a final inverter of 9/9 um and drivers of 8/14 um give 5.2 ps or more under either skew at tt, ff_cold and ss_hot, the switch gates within 5 % of the rail at ss_hot, and 0.18 mW less (doc/lo_chain.rst).
+   With the divider's true-to-complement skew at its 2 ps target, the shaper of 10/16 um drivers gave a least gap of 4.0 to 4.7 ps at tt and ff_cold, and with early complements at ss_hot lo0 did not reach 0.9 of vdd (block benches shaper_late and shaper_early, extracted core). A weaker start PMOS (4 um) and a stronger stop PMOS (20 um) in the NAND, a final inverter of 9/9 um and drivers of 8/14 um give 5.2 ps or more under either skew at tt, ff_cold and ss_hot, the switch gates within 5 % of the rail at ss_hot, and 0.18 mW less (LO chain).
 
 Scaled-down shapers race or die
    NAND and inverter shapers scaled to 2 to 2.9 mW (drivers 5/8 to 6/10 um, NAND 4/8 to 6/10 um) either overlapped at tt or lost the pulse at ss_hot, and a random search of 44 sizings between 1.8 and 2.9 mW found none that did neither (scratch decks with the extracted wire loads scaled by 0.6). The NAND's NMOS grown to 10 and 11 um with the built sizes brought the NAND node to the rail at ss_hot but cut the gap to 2.3 to 2.6 ps at tt (block bench shaper, extracted core). Not fixed: the shaper and switch gates draw 3.4 mW against 1.8 mW.

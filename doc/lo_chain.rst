@@ -84,11 +84,11 @@ Divider tries
 Shaper
 ------
 
-Each divider output drives one driver: the fixed 2/4 um input inverter and a 10/16 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND of two 8 um series NMOS and two 16 um PMOS, followed by an inverter of 7/8 um that drives its two switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. The gap comes from the pulse gate's thresholds: the strong NAND pull-up gives it a high threshold and the inverter's strong NMOS a low one, so each pulse starts late and ends early. With the sharp driver edges that skew grows only about 2.8 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times.
+Each divider output drives one driver: the fixed 2/4 um input inverter and an 8/14 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND of two 8 um series NMOS, a weak 4 um PMOS on the input that starts the pulse and a strong 20 um PMOS on the input that stops it, followed by an inverter of 9/9 um that drives its two switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. Each driver feeds the start input of one gate and the stop input of the next, so all four drivers carry the same load. The gap comes from the pulse gate's thresholds: the weak start PMOS lets the series NMOS pull the NAND output down only once the start input is well up, the strong stop PMOS pulls it up as soon as the stop input begins to fall, and the inverter's strong NMOS gives it a low threshold, so each pulse starts late and ends early. With the sharp driver edges that skew grows about 2.3 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times.
 
 In a NAND the input whose rising edge starts the pulse drives the NMOS next to the output; the plan's rule for NOR gates (the starting input on the PMOS next to the output) becomes this rule for the NAND, and all four gates are built alike.
 
-.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs fin.CORNER)
+.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs c.CORNER)
    :header-rows: 1
 
    * - Corner
@@ -100,44 +100,60 @@ In a NAND the input whose rising edge starts the pulse drives the NMOS next to t
      - Switch gate least / greatest (V)
      - Power (mW)
    * - tt
-     - 6.51
-     - 0.202
-     - 30.6 / 16.5
-     - -0.03 / 1.26
-     - -0.01 / 1.25
-     - -0.05 / 1.28
-     - 3.59
+     - 8.92
+     - 0.198
+     - 30.1 / 13.9
+     - -0.03 / 1.24
+     - -0.02 / 1.26
+     - -0.05 / 1.29
+     - 3.41
    * - ss_cold
-     - 15.2
-     - 0.168
-     - 46.5 / 25.2
-     - -0.06 / 1.20
-     - 0.10 / 1.16
-     - -0.10 / 1.07
-     - 2.71
+     - 18.0
+     - 0.166
+     - 41.5 / 19.7
+     - -0.06 / 1.19
+     - 0.08 / 1.16
+     - -0.11 / 1.14
+     - 2.58
    * - ss_hot
-     - 18.5
-     - 0.154
-     - 55.9 / 33.0
-     - -0.04 / 1.16
-     - 0.13 / 1.14
-     - -0.07 / 0.98
-     - 2.64
+     - 20.6
+     - 0.155
+     - 46.8 / 23.3
+     - -0.05 / 1.16
+     - 0.11 / 1.15
+     - -0.07 / 1.06
+     - 2.52
    * - ff_cold
-     - 5.93
-     - 0.213
-     - 21.3 / 11.8
-     - -0.03 / 1.38
+     - 7.11
+     - 0.211
+     - 20.9 / 9.9
+     - -0.03 / 1.37
      - -0.04 / 1.37
-     - -0.05 / 1.40
-     - 4.47
+     - -0.05 / 1.41
+     - 4.24
 
-The first inverter's output swings from -0.04 to 1.26 V at tt and from 0.00 to 1.04 V at ss_hot. At ss_hot the switch gates reach 0.98 V, 91 % of the 1.08 V supply, and the NAND output falls only to 0.13 V; the 5 % target is missed there. Fed by the divider cell (bench mixcore of signoff/mixcore.toml, extracted core), the gap is 1.8 ps at tt and 6.2 ps at ff_cold, because the divider's 3.5 to 4.5 ps of true-to-complement skew at tt eats into it; at ss_hot there is no LO, since the divider does not divide there.
+At ss_hot the switch gates reach 1.06 V, 98 % of the 1.08 V supply, and at ss_cold 1.14 V. The NAND output falls only to 0.08 V at ss_cold and 0.11 V at ss_hot, outside the 5 % band that the plan asks of every node of the pulse path; a NAND NMOS of 10 um brings it to 0.06 V but cuts the gap at tt to 2.6 ps.
+
+.. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs cshaper_late.CORNER and cshaper_early.CORNER)
+   :header-rows: 1
+
+   * - Corner
+     - Late: gap (ps) / duty / switch gate greatest (V)
+     - Early: gap (ps) / duty / switch gate greatest (V)
+   * - tt
+     - 6.94 / 0.203 / 1.29
+     - 7.18 / 0.193 / 1.29
+   * - ss_hot
+     - 18.9 / 0.162 / 1.08
+     - 20.2 / 0.147 / 1.02
+   * - ff_cold
+     - 5.20 / 0.216 / 1.41
+     - 5.31 / 0.207 / 1.41
 
 Shaper arrangements tried
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-All with 4 um switches. The first five used ideal 15 pF hold capacitors and 5 fF of wire a node on the schematic; the last four the extracted core.
+All with 4 um switches. The first five used ideal 15 pF hold capacitors and 5 fF of wire a node on the schematic; the rest the extracted core. Searches of scaled-down sizings and of other arrangements within the power budget are in Design failures, section Pulse shaper.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +208,57 @@ All with 4 um switches. The first five used ideal 15 pF hold capacitors and 5 fF
      - 1.06 V, gap 9.5 ps
      - 3.4 ps
      - full swing at every corner, gap under 5 ps at tt and ff_cold
-   * - As built
+   * - Drivers of 10/16 um, NAND PMOS of 16 um, inverter of 7/8 um (the cut before this one)
      - 6.5 ps / 0.202 / 3.59 mW
      - 0.98 V, gap 18.5 ps
      - 5.9 ps
+     - switch gates at 91 % of vdd at ss_hot; with 2 ps of complement skew the gap falls to 4.0 to 4.7 ps at tt and ff_cold, and with early complements lo0 stays under 0.9 of vdd at ss_hot
+   * - The built sizes with a NAND NMOS of 10 and 11 um
+     - 2.6 and 2.3 ps / 0.215 / 3.58 and 3.72 mW
+     - 1.14 V, gap 6.9 and 6.0 ps, NAND output to 0.06 and 0.05 V
+     - 3.0 and 2.8 ps
+     - the stronger pull-down starts the pulse early and closes the gap
+   * - As built
+     - 8.9 ps / 0.198 / 3.41 mW
+     - 1.06 V, gap 20.6 ps
+     - 7.1 ps
      - built
+
+Shares of the I/Q skew
+----------------------
+
+The skew bench (ovamix/skew.py, configuration sweeps/skew.toml, ``make skew``) runs the divider and mixcore schematics for 3.5 ns with the benches' clock and 500 ohm RF legs held at plus and minus 50 mV. The centre of each window is the centroid in time of its two switches' channel currents, so the switches' own threshold mismatch counts; the I/Q skew is the mean centre of the Q windows less that of the I windows, less T/4. For each seeded sample the bench runs five copies of the netlist: one with every transistor's mismatch, and one for each block with the kit's mismatch switch mm_ok=0 on every transistor outside it. A device with mm_ok=0 takes no random draw, so each is followed by a grounded twin that takes it and keeps the later devices' draws in step. Capacitor mismatch stays on and moves no window centre.
+
+.. list-table:: I/Q skew, sigma of 20 samples at tt, schematic (``make skew``; the present shaper at 841ebf1, 17.1 core-minutes; the shaper before it at 46acf0d, 14.4 core-minutes)
+   :header-rows: 1
+
+   * - Block
+     - Budget (ps)
+     - Present shaper (ps)
+     - Shaper before (ps)
+   * - divider latches and buffers
+     - 0.5
+     - 0.93
+     - 1.01
+   * - drivers
+     - 0.3
+     - 0.91
+     - 1.07
+   * - pulse gates
+     - 0.4
+     - 0.29
+     - 0.32
+   * - switches
+     - 0.2
+     - 0.20
+     - 0.21
+   * - all
+     - 0.75
+     - 1.58
+     - 1.74
+   * - least gap, mean less and plus 3 sigma (ps)
+     - at least 0
+     - -7.87 / 7.55
+     - -9.25 / 7.23
+
+In every sample of the earlier run the four shares add to the skew with all mismatch within 0.12 ps. The drivers and the divider are each about three times their budget; which of their devices carry the share was not measured. With 1.58 ps of I/Q skew one sigma, the phase row's 3 sigma would be near 4.2 degrees against its 3 degrees. The gap under mismatch is negative in mean less 3 sigma because a sample's least of four gaps moves with these skews.

@@ -78,8 +78,18 @@ Divider tries
      - stuck after the ramp at ss_hot, and no longer divides at 4.9 GHz there
    * - The same with keepers of 0.7/1.4 um and start pairs of 1/2 um
      - starts from the operating point (1.23 ns) and after the ramp at ss_hot, but does not divide at 4.9 GHz there
+   * - Writes on both rails: each storage node written by a clocked NMOS stack of 4 um over 4 um and a PMOS stack of 9 um over 9 um, minimum keepers, the latch nodes driving the next latch's stacks directly
+     - starts from the operating point at every corner, divides up to 5.4 GHz at ss_hot and 5.2 GHz at ss_cold, skew 0.8 to 1.3 ps at tt, ss and ff_cold, 1.06 mW at tt; stuck after the ramp at every corner in a ring with one latch's nodes both low and the other's both high
+   * - The same with start pairs, consistent start pairs, or a slow detector of a level pair forcing the other latch in its hold phase
+     - stuck after the ramp at ss_hot; the best detector, buffered and gated by the hold phase, starts after the ramp at tt and ff_cold only and cuts the toggle limit at ss_hot to 5.0 GHz
+   * - Writes on both rails, the master's msb write split: its pull-down (6 um) gated by an inverter of the slave's s, its pull-up by the slave's sb, so a level slave cannot write a level master
+     - starts from the operating point and after the ramp at all six corners, divides at 4.9 GHz at all six (5.4 GHz at ss_hot, 5.2 GHz at ss_cold), 1.09 mW at tt; skew i / q 4.35 / 10.84 ps at tt and 4.67 / 19.5 ps at ss_hot, and q lags i by a quarter period plus 6.4 ps at tt
+   * - The same with a dummy inverter on the slave's sb
+     - skew i / q 4.45 / 4.65 ps at tt and 7.03 / 7.20 ps at ss_hot, quarter-period error 7.9 ps at tt, 1.13 mW at tt
    * - Built cut
      - starts at every corner; divides at tt, ff_cold, sf and fs only
+
+The split-write divider is not built. With it the whole circuit at ss_hot has an LO, but the startup bench's switch gates peak at 0.92 to 1.12 V (0.64 to 1.05 V with the dummy inverter), under the 90 % of the LO row, because its output edges of 95 to 100 ps and its complement skew leave the shaper's threshold skew too little pulse; the sync bench at ss_hot stopped on its check that the four RF runs share one LO timing (the 180 degree run 3.4 degrees off); the cause was not examined. Fed by it the drawn core's own bench gave a gap of 3.6 ps at tt and 1.6 ps at ff_cold, against 4.2 and 7.3 ps with the built divider (startup, sync and mixcore benches at single corners, extracted mixcore, schematic divider). A buffer second stage of 3/6 um lost the LO at ss_hot altogether.
 
 Shaper
 ------

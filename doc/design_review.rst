@@ -124,7 +124,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC2
      - No LO at ss_cold and ss_hot: slow divider edges and a pulse that dies inside the drivers.
      - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider is to toggle at 5.9 GHz at the ss corners.
-     - Every row at ss_cold and ss_hot. Open: the shaper fed ideal inputs reaches 91 % of vdd at ss_hot (LO chain), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
+     - Every row at ss_cold and ss_hot. Open: fed ideal inputs the shaper's switch gates reach 98 % of vdd at ss_hot, but its NAND node falls only to 0.11 V there (LO chain), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
    * - FC3
      - Two of the 20 mismatch samples of the phase row overlap I and Q.
      - A row of the project's configuration on sync.lo_gap_ps over the same 20 samples at tt, mean less 3 sigma at least 0.
@@ -132,15 +132,15 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC4
      - I and Q overlap at ff_cold (gap -2.74 ps).
      - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.
-     - Row lo_overlap at every corner, and the crossings run (Corner crossings). The nominal gap is positive at tt and ff_cold; it is under the 5 ps target at tt (1.71 ps in the sync run of the CI run of 2026-12-23, extracted mixcore), because the divider's skew is 3.5 to 4.5 ps there.
+     - Row lo_overlap at every corner, and the crossings run (Corner crossings). The nominal gap is positive at tt and ff_cold but under the 5 ps target at tt (README, Results), because the divider's skew is 3.5 to 4.5 ps there.
    * - FC5
      - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
      - Sharp full-swing edges and edge-setting devices sized for matching.
-     - Row iq_phase_error, run on the extracted core. The per-block shares of the skew are not measured yet.
+     - Row iq_phase_error, run on the extracted core. Each block's share of the skew comes from the skew bench (LO chain, Shares of the I/Q skew): the divider and the drivers are about three times their budget.
    * - FC6
      - 3.96 mW at tt against 4 mW.
      - Switches of 4/0.13 um (166 ohm) and hold capacitors of 16.0 pF.
-     - Row power. Open: the whole circuit draws 5.19 mW at tt in the CI run's sync bench (extracted mixcore); block bench power_split, on the same netlists, splits it into divider 0.96, core 3.57, filters 0.66 and bias 0.02 mW, because the shaper that reaches the rail at the ss corners costs 3.6 mW.
+     - Row power. Open: the whole circuit draws more than 4 mW at tt; the README's Results give the figure and the split by block. The shaper that reaches the rail at the ss corners costs 3.4 mW against its 1.8 mW budget.
    * - FC7
      - The CI may not fit a smaller machine.
      - A budget of 180 core-minutes for the whole of .ci/run, reported in each closing note.
@@ -172,7 +172,7 @@ Reading of the revised plan
    * - P3
      - The phase budget mixed a window centre with the I/Q skew.
      - The budget is on the I/Q skew, 0.75 ps.
-     - Row iq_phase_error. The per-block shares are not measured yet.
+     - Row iq_phase_error, and the skew bench's shares (LO chain, Shares of the I/Q skew).
    * - P4
      - A divider that starts by itself can start in either state, which turns I and Q over together.
      - sync, improve and offset find the state from the divider's output against the clock, rotate the phasor to match, and fail when it is neither.

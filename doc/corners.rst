@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The four corners of the configuration (tt, ss_cold, ss_hot, ff_cold) pair slow transistors with a low supply and fast ones with a high supply. The crossings below run the other pairings once, outside CI: sf and fs at 1.2 V and 27 C, ff at 1.08 V and 85 C (ff_hot_low), ss at 1.32 V and -40 C (ss_cold_high), and tt transistors with wcs and with bcs passives (tt_wcs, tt_bcs). They ran on 2026-12-23 with ``make crossings`` (sweeps/crossings.toml, sync and startup) and, after a fault in the offset deck was mended, ``signoff sim sweeps/crossings.toml offset --corner sf,fs,ff_hot_low,ss_cold_high,tt_wcs,tt_bcs``, with the extracted mixcore and the divider, filters and bias as schematics. The offset figures are nominal runs without mismatch samples.
+The four corners of the configuration (tt, ss_cold, ss_hot, ff_cold) pair slow transistors with a low supply and fast ones with a high supply. The crossings below run the other pairings once, outside CI: sf and fs at 1.2 V and 27 C, ff at 1.08 V and 85 C (ff_hot_low), ss at 1.32 V and -40 C (ss_cold_high), and tt transistors with wcs and with bcs passives (tt_wcs, tt_bcs). They ran on 2026-12-23 with ``make crossings`` (sweeps/crossings.toml, sync and startup) and, after a fault in the offset deck was mended, ``signoff sim sweeps/crossings.toml offset --corner sf,fs,ff_hot_low,ss_cold_high,tt_wcs,tt_bcs``, with the extracted mixcore and the divider, filters and bias as schematics. The offset figures are nominal runs without mismatch samples. These runs used the shaper before the present one (drivers of 10/16 um, NAND PMOS of 16 um, inverter of 7/8 um) and were not repeated with the present shaper, whose gap at tt is larger; they are to be run again once the divider divides at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -182,9 +182,14 @@ def main(arguments=None) -> int:
         print(f"{name}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
+    return report(name, lambda: benches[name](Path(folder)))
+
+
+# figures as name = value lines; a figure that is not finite is an error
+def report(name: str, measure) -> int:
     try:
         with np.errstate(divide="ignore", invalid="ignore"):
-            figures, notes = benches[name](Path(folder))
+            figures, notes = measure()
         for figure, value in figures.items():
             if not np.isfinite(value):
                 raise MeasurementError(f"{figure} is {value}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import plain
+from .bench import report
 from .clock import clock_edges, crossings, phase_gaps
 from .waveform import MeasurementError, read_wrdata
 
@@ -399,21 +399,7 @@ def main() -> int:
         print(f"skew: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 1
 
-    try:
-        with np.errstate(divide="ignore", invalid="ignore"):
-            figures, notes = run(folder, netlist, header, vdd)
-        for figure, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasurementError(f"{figure} is {value}")
-    except MeasurementError as error:
-        print(f"skew: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(f"skew: {note}", file=sys.stderr)
-    for figure, value in figures.items():
-        print(f"{figure} = {plain(value)}")
-    return 0
+    return report("skew", lambda: run(folder, netlist, header, vdd))
 
 
 if __name__ == "__main__":

@@ -37,7 +37,7 @@ Level detector forces ping-pong or slow the divider
    Detectors of a level pair (NAND and NOR with weak series devices, buffered by two inverters) forcing one node of a latch low in its hold phase, through a 3/3 um stack gated by the clock, started the both-rail divider after the ramp at tt and ff_cold but not at ss_hot or ss_cold, and cut its toggle limit at ss_hot from 5.4 to 5.0 GHz. With hysteresis the forces outlasted the ring and made the mirror ring, so the divider switched between the two; driven straight from the detector node, the clock device's switching coupled the force gate from 1.36 to 0.78 V. A third device in the master's stacks fed by inverters of the slave's nodes gave 14 ps of skew between the master's nodes and no division at ss_hot (block bench divider_start and scratch runs).
 
 Split writes slow the loop
-   Driving the whole msb write of the master from an inverter of the slave's s divided by three at ss_hot at 4.9 to 5.5 GHz, because that inverter drives 13 um of write gates and took 38 ps at tt; splitting every write with 0.5/1 um inverters divided by three at ss_hot (the inverter took 93 ps), and with 1.5/3 um inverters divided at 4.9 GHz at ss_hot with the master swinging only 0.12 to 0.96 V and failed at ss_cold. Splitting only the msb write, with a 6 um pull-down against the 9 um pull-up, starts at every corner and divides at 4.9 GHz at every corner, but the extra load on the slave's s gives 10.8 ps of q skew at tt and 19.5 ps at ss_hot; a dummy inverter on its sb gives 4.7 and 7.2 ps but a quarter-period error of 7.9 ps at tt, and the shaper fed by it does not swing to 90 % of vdd at ss_hot (LO chain, Divider tries). Output buffers with a 3/6 um second stage, to sharpen its 95 to 100 ps edges, lost the LO at ss_hot altogether (startup bench, ss_hot), because they load the latch nodes' first buffer stage more. Not built.
+   Driving the whole msb write of the master from an inverter of the slave's s divided by three at ss_hot at 4.9 to 5.5 GHz, because that inverter drives 13 um of write gates and took 38 ps at tt; splitting every write with 0.5/1 um inverters divided by three at ss_hot (the inverter took 93 ps), and with 1.5/3 um inverters divided at 4.9 GHz at ss_hot with the master swinging only 0.12 to 0.96 V and failed at ss_cold. Splitting only the msb write, with a 6 um pull-down against the 9 um pull-up, starts at every corner and divides at 4.9 GHz at every corner, but the extra load on the slave's s gives 10.8 ps of q skew at tt and 19.5 ps at ss_hot; a dummy inverter on its sb gives 4.7 and 7.2 ps but a quarter-period error of 7.9 ps at tt, and the shaper fed by it does not swing to 90 % of vdd at ss_hot (LO chain, Divider tries). Output buffers with a 3/6 um second stage, to sharpen its 95 to 100 ps edges, lost the LO at ss_hot altogether (startup bench, ss_hot); the 0.5/1 um first stage then drives twice the gate, and the failure was not examined further. Not built.
 
 Pulse shaper
 ------------

@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages sim test check pending crossings skew gds
+.PHONY: all packages sim test check pending crossings skew fitcheck offset-device gds
 
 all: check
 
@@ -37,3 +37,14 @@ crossings: packages gds
 # outside CI: each block's share of the I/Q skew, 20 mismatch samples at tt on the schematics
 skew: packages
 	signoff run sweeps/skew.toml -j $(JOBS)
+
+# outside CI: the sync fit against runs of ten hold time constants at the four corners
+fitcheck: packages gds
+	signoff run sweeps/fitcheck.toml -j $(JOBS)
+
+# outside CI: the offset bench at tt on a copy with one OTA input device 10 % narrower
+offset-device: packages
+	rm -rf build/offset_device && mkdir -p build/offset_device
+	git ls-files | tar -cf - -T - | tar -xf - -C build/offset_device
+	cd build/offset_device && patch -p1 < ../../tests/cases/offset_device.patch && $(MAKE) --no-print-directory gds
+	cd build/offset_device && signoff sim signoff/ovamix.toml offset --corner tt --samples 0 --out ../runs/offset_device

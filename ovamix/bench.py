@@ -14,8 +14,11 @@ from .measure import (
     phase_margin,
     pole_frequency,
     quadrature,
+    sample_hold,
     settle_time,
+    sync_cycles,
 )
+from .fit import fit_cycle_map
 from .waveform import MeasurementError, read_wrdata
 
 rf_phases = (0, 90, 180, 270)
@@ -164,7 +167,38 @@ def startup(folder: Path):
     return figures, notes
 
 
-benches = {"sync": sync, "improve": improve, "offset": offset, "ota": ota, "startup": startup}
+# lo cycles in the last 10 ns of a long run, after the skipped ones
+long_run_cycles = 15
+
+
+def fitcheck(folder: Path):
+    # the fit of sync's 24.5 ns runs against the hold after ten time constants, rf phases 0 and 90
+    channels = ["hi", "hq"]
+    short = [sample_hold(read_wrdata(folder / f"fitcheck_short_{phase}.txt", "time"), channels, "lo0", sync_cycles)
+             for phase in (0, 90)]
+    long = [sample_hold(read_wrdata(folder / f"fitcheck_long_{phase}.txt", "time"), channels, "lo0", long_run_cycles)
+            for phase in (0, 90)]
+    fit = fit_cycle_map([np.column_stack([run.values[channel] for channel in channels]) for run in short],
+                        short[0].edges.period)
+    fitted = fit.settled
+    settled = np.array([[np.mean(run.values[channel]) for channel in channels] for run in long])
+    drift = max(np.ptp(run.values[channel]) for run in long for channel in channels)
+
+    gain_errors = [db(np.hypot(*f) / np.hypot(*s)) for f, s in zip(fitted, settled)]
+    notes = [
+        f"rf {phase}: fitted I {100 * f[0]:.3f} Q {100 * f[1]:.3f} %, long run I {100 * s[0]:.3f} Q {100 * s[1]:.3f} % of the rf"
+        for phase, f, s in zip((0, 90), fitted, settled)
+    ]
+    notes.append(f"long runs move by {100 * drift:.4f} % of the rf over their last cycles")
+    figures = {
+        "fit_error_pct": 100 * np.max(np.abs(fitted - settled)),
+        "fit_gain_error_db": max(gain_errors, key=abs),
+        "tau_ns": 1e9 * fit.tau,
+    }
+    return figures, notes
+
+
+benches = {"fitcheck": fitcheck, "sync": sync, "improve": improve, "offset": offset, "ota": ota, "startup": startup}
 
 
 def plain(value: float) -> str:

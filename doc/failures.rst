@@ -39,6 +39,9 @@ Level detector forces ping-pong or slow the divider
 Split writes slow the loop
    Driving the whole msb write of the master from an inverter of the slave's s divided by three at ss_hot at 4.9 to 5.5 GHz, because that inverter drives 13 um of write gates and took 38 ps at tt; splitting every write with 0.5/1 um inverters divided by three at ss_hot (the inverter took 93 ps), and with 1.5/3 um inverters divided at 4.9 GHz at ss_hot with the master swinging only 0.12 to 0.96 V and failed at ss_cold. Splitting only the msb write, with a 6 um pull-down against the 9 um pull-up, starts at every corner and divides at 4.9 GHz at every corner, but the extra load on the slave's s gives 10.8 ps of q skew at tt and 19.5 ps at ss_hot; a dummy inverter on its sb gives 4.7 and 7.2 ps but a quarter-period error of 7.9 ps at tt, and the shaper fed by it does not swing to 90 % of vdd at ss_hot (LO chain, Divider tries). Output buffers with a 3/6 um second stage, to sharpen its 95 to 100 ps edges, lost the LO at ss_hot altogether (startup bench, ss_hot); the 0.5/1 um first stage then drives twice the gate, and the failure was not examined further. Not built.
 
+Start paths cost the both-rail latch its speed at ss_hot
+   Rebuilt on the schematic, the both-rail latch (clocked device next to the node, NMOS 4 over 4 um, PMOS 9 over 9 um, minimum keepers, 1/2 um buffers) divides at 4.9 GHz at ss_hot from its operating point, its storage nodes crossing about 40 ps after the clock, so it has about 20 ps of slack there; from the operating point at 5.5 GHz it sits in the level ring. Every start path tried on it this session either left the ring in place or lost the division at 4.9 GHz at ss_hot (scratch decks around the divider_start and divider_skew benches, single copies from the operating point at 4.9 and 5.5 GHz, ss_hot, schematic). A clocked seed of 1/2 um stacks in the hold phase, mirrored by dummies, raised msb only to 0.29 V within a hold phase; clocked regenerative keepers of 0.8/1.2 um, 10 % unequal, with 2/3 um tails, stayed stuck from the operating point and after the ramp, and with 1/1.5 um on 3/6 um stacks they sat near mid-supply for a whole hold phase at ss_hot and did not divide. A third NMOS in every pull-down, driven by an inverter of the complementary source node, started from the operating point and after the ramp but divided by three at 4.9 GHz, because the inverter adds a stage to the loop. A level detector of the other latch that disables one write and forces the node the other way started the divider from the operating point and after the ramp at ss_hot with the disable as a third PMOS (6/12/18 um) or a third NMOS (4.5/4.5/9 um), but the third device slows one edge, the nodes then rest both high or both low for part of each transition, and the detector fires in normal operation: no clean division at 4.9 GHz at ss_hot. A detector slow to engage did not engage within 12 ns; one slow to release charged at every crossing. An NMOS force in the latch's own hold phase from a NOR of the other latch pulled ss only to 0.40 V (2/2 um) and, unclocked at 4 um, divided at 4.9 GHz with i swinging only from 0.24 V. A rebuild of the split-write divider with a 1/2 um split inverter started at ss_hot but divided by about three at 4.9 GHz, so the lost netlist differed in a way not recorded. Not fixed; the built divider stays.
+
 Pulse shaper
 ------------
 

@@ -42,6 +42,12 @@ Split writes slow the loop
 Start paths cost the both-rail latch its speed at ss_hot
    Rebuilt on the schematic, the both-rail latch (clocked device next to the node, NMOS 4 over 4 um, PMOS 9 over 9 um, minimum keepers, 1/2 um buffers) divides at 4.9 GHz at ss_hot from its operating point, its storage nodes crossing about 40 ps after the clock, so it has about 20 ps of slack there; from the operating point at 5.5 GHz it sits in the level ring. Every start path tried on it this session either left the ring in place or lost the division at 4.9 GHz at ss_hot (scratch decks around the divider_start and divider_skew benches, single copies from the operating point at 4.9 and 5.5 GHz, ss_hot, schematic). A clocked seed of 1/2 um stacks in the hold phase, mirrored by dummies, raised msb only to 0.29 V within a hold phase; clocked regenerative keepers of 0.8/1.2 um, 10 % unequal, with 2/3 um tails, stayed stuck from the operating point and after the ramp, and with 1/1.5 um on 3/6 um stacks they sat near mid-supply for a whole hold phase at ss_hot and did not divide. A third NMOS in every pull-down, driven by an inverter of the complementary source node, started from the operating point and after the ramp but divided by three at 4.9 GHz, because the inverter adds a stage to the loop. A level detector of the other latch that disables one write and forces the node the other way started the divider from the operating point and after the ramp at ss_hot with the disable as a third PMOS (6/12/18 um) or a third NMOS (4.5/4.5/9 um), but the third device slows one edge, the nodes then rest both high or both low for part of each transition, and the detector fires in normal operation: no clean division at 4.9 GHz at ss_hot. A detector slow to engage did not engage within 12 ns; one slow to release charged at every crossing. An NMOS force in the latch's own hold phase from a NOR of the other latch pulled ss only to 0.40 V (2/2 um) and, unclocked at 4 um, divided at 4.9 GHz with i swinging only from 0.24 V. A rebuild of the split-write divider with a 1/2 um split inverter started at ss_hot but divided by about three at 4.9 GHz, so the lost netlist differed in a way not recorded. Not fixed; the built divider stays.
 
+A power-on reset cannot save the both-rail latch
+   A power-on reset (an rppd of 200 um by 0.5 um into a 20 by 20 um cap_cmim, two inverters) turned off a shared footer and header on the master's writes during the ramp, while 0.5/1 um devices set the master's pair apart; the slave's pair carried the same devices, held on or off, for equal loads. At ss_hot from its operating point, where the reset is off, the divider left a valid state within 2 ns for the level ring, and the both-rail netlist without footers did the same: neither divided at 4.9 GHz at ss_hot in the divider_toggle deck (scratch runs, schematic). The level ring draws in a both-rail latch whose writes are marginal, so a reset that acts only while the supply rises cannot serve. Not built.
+
+Current-mode latches lack a cheap way to the rails
+   Latches with NMOS pairs of 2 um, tails of 1 to 2 um switched by the rail-to-rail clock and rppd loads of 2.5 to 4 kohm divide at 4.9 GHz at tt and at ss_hot, with 0.5 to 0.75 V of swing at tt and 0.33 to 0.55 V at ss_hot. AC-coupled self-biased inverters of 1/2 um bring their outputs to the rails only with a second inverter, and then at tt and ff_cold but not at ss_hot, where the outputs swing 0.14 to 0.68 V at best; inverters of 1.5/3 um with a cross-coupled pair on the outputs swing 0.02 to 0.59 V there. With the shaper's input stages the divider then draws 0.9 to 1.2 mW at tt (scratch runs, tt, ss_hot, ff_cold, schematic). Not built; a converter that reaches the rail at ss_hot within the power is open.
+
 Pulse shaper
 ------------
 

@@ -86,6 +86,12 @@ Divider tries
      - starts from the operating point and after the ramp at all six corners, divides at 4.9 GHz at all six (5.4 GHz at ss_hot, 5.2 GHz at ss_cold), 1.09 mW at tt; skew i / q 4.35 / 10.84 ps at tt and 4.67 / 19.5 ps at ss_hot, and q lags i by a quarter period plus 6.4 ps at tt
    * - The same with a dummy inverter on the slave's sb
      - skew i / q 4.45 / 4.65 ps at tt and 7.03 / 7.20 ps at ss_hot, quarter-period error 7.9 ps at tt, 1.13 mW at tt
+   * - Writes on both rails with other start paths: a clocked seed in the hold phase, clocked regenerative keepers, a third device in the writes, level detectors that disable one write and force the node
+     - each left the level ring in place at ss_hot or lost the division at 4.9 GHz there; a third device or a detector stage slows one edge of the loop (Design failures, Divider)
+   * - Writes on both rails with a power-on reset that turns off the master's writes while the supply rises
+     - at ss_hot from the operating point, where the reset is off, it fell from a valid state into the level ring within 2 ns
+   * - Current-mode latches with clocked tails and rppd loads, outputs through AC-coupled self-biased inverters
+     - divides at 4.9 GHz at tt and ss_hot; the outputs reach the rails at tt and ff_cold but swing at most 0.14 to 0.68 V at ss_hot; 0.9 to 1.2 mW at tt
    * - Built cut
      - starts at every corner; divides at tt, ff_cold, sf and fs only
 

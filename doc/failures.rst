@@ -49,7 +49,7 @@ Current-mode latches lack a cheap way to the rails
    Latches with NMOS pairs of 2 um, tails of 1 to 2 um switched by the rail-to-rail clock and rppd loads of 2.5 to 4 kohm divide at 4.9 GHz at tt and at ss_hot, with 0.5 to 0.75 V of swing at tt and 0.33 to 0.55 V at ss_hot. AC-coupled self-biased inverters of 1/2 um bring their outputs to the rails only with a second inverter, and then at tt and ff_cold but not at ss_hot, where the outputs swing 0.14 to 0.68 V at best; inverters of 1.5/3 um with a cross-coupled pair on the outputs swing 0.02 to 0.59 V there. With the shaper's input stages the divider then draws 0.9 to 1.2 mW at tt (scratch runs, tt, ss_hot, ff_cold, schematic). Not built; a converter that reaches the rail at ss_hot within the power is open.
 
 Split write rebuilt, skew far over its target
-   The split-write divider was rebuilt with the data device next to the storage node and the clock device at the rail, the master's msb pull-down (6 um) gated by a 1/2 um inverter of the slave's s and a dummy inverter on the slave's sb. It toggles to 5.5 GHz at ss_hot and 5.4 GHz at ss_cold, starts from the operating point and after the ramp at tt, ff_cold and sf, and draws 0.87 mW at tt, but its true-to-complement skew is 14.0 / 16.0 ps (i / q) at tt and 16.2 / 27.4 ps at ss_hot, with a quarter-period error of 5.6 ps at tt and output edges of 64 ps at tt and 98 ps at ss_hot. Align pairs of 0.4/0.8 um bring the skew to 10.9 / 13.8 ps at tt and 14.4 / 27.1 ps at ss_hot, and of 0.8/1.6 um to 7.0 / 10.0 and 10.3 / 23.5 ps, while the edges slow to 75 and 140 ps (divider_toggle and divider_skew decks, scratch runs, schematic). The same split in the slave as well, each latch's pull-down gated by an inverter of the other's node, does not divide at 4.9 GHz at ss_hot or ss_cold. With the clock device next to the node the split write divided by three at ss_hot. Not built: the shaper takes 2 ps of skew at most.
+   The split-write divider was rebuilt with the data device next to the storage node and the clock device at the rail, the master's msb pull-down (6 um) gated by a 1/2 um inverter of the slave's s and a dummy inverter on the slave's sb. It toggles to 5.5 GHz at ss_hot and 5.4 GHz at ss_cold, starts from the operating point and after the ramp at tt, ff_cold and sf, and draws 0.87 mW at tt, but its true-to-complement skew is 14.0 / 16.0 ps (i / q) at tt and 16.2 / 27.4 ps at ss_hot, with a quarter-period error of 5.6 ps at tt and output edges of 64 ps at tt and 98 ps at ss_hot. Align pairs of 0.4/0.8 um bring the skew to 10.9 / 13.8 ps at tt and 14.4 / 27.1 ps at ss_hot, and of 0.8/1.6 um to 7.0 / 10.0 and 10.3 / 23.5 ps, while the edges slow to 75 and 140 ps (divider_toggle and divider_skew decks, scratch runs, schematic). The same split in the slave as well, each latch's pull-down gated by an inverter of the other's node, does not divide at 4.9 GHz at ss_hot or ss_cold. With the clock device next to the node the split write divided by three at ss_hot. Taking i and ib from a third, symmetric latch clocked as the master and reading the slave, with a dummy 4 um gate to even the slave's loads, cut the i skew to 4.3 ps at tt but left 14.6 ps on q and a quarter-period error of 19 ps, and the slave so loaded no longer divided at ss_hot. Not built: the shaper takes 2 ps of skew at most.
 
 Pulse shaper
 ------------

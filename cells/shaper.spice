@@ -1,17 +1,17 @@
 .subckt driver in out vdd vss
-xn1 m1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; input load fixed with the divider
-xp1 m1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; input load fixed with the divider
-xn2 out m1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; sharp edges keep the gap flat across corners
-xp2 out m1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ; near-equal edges, the skew is in the pulse gate
+xn1 inverse in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; input load fixed with the divider
+xp1 inverse in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; input load fixed with the divider
+xn2 out inverse vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; sharp edges keep the gap flat across corners
+xp2 out inverse vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ; near-equal edges, the skew is in the pulse gate
 .ends driver
 
 .subckt pulse start stop out vdd vss
-xnst low start mid vss sg13_lv_nmos w=8u l=0.13u ng=2 ; output side, starts the pulse
-xnsp mid stop vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; already on when the pulse starts
-xpst low start vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; weak against the series nmos: late start, low level
-xpsp low stop vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ; strong, ends the pulse early; each driver feeds one start and one stop
-xn out low vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; strong, low threshold: late rise, early fall
-xp out low vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2 ; two 4 um switch gates, within 5 % of the rail at ss_hot
+xnst low start mid vss sg13_lv_nmos w=5.5u l=0.13u ng=2 ; output side, weak: late start
+xnsp mid stop vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; strong, brings the nand output to the rail at ss_hot
+xpst low start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; only holds the nand output between pulses
+xpsp low stop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; strong, ends the pulse early; each driver feeds one start and one stop
+xn out low vss vss sg13_lv_nmos w=6.5u l=0.13u ng=2 ; stronger than the pmos, low threshold: late rise, early fall
+xp out low vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 ; two 3 um switch gates, within 5 % of the rail at ss_hot
 .ends pulse
 
 .subckt shaper i ib q qb lo0 lo90 lo180 lo270 vdd vss

@@ -35,10 +35,12 @@ xcore i ib q qb rfp rfn hip hin hqp hqn vdd 0 mixcore
 .meas tran fall_ps param='1e12*(fall10-fall90)'
 
 * levels along the lo0 path
-.meas tran least_first min v(xcore.xshaper.xdi.m1) from={5*period} to={6*period}
-.meas tran greatest_first max v(xcore.xshaper.xdi.m1) from={5*period} to={6*period}
-.meas tran least_driver min v(xcore.xshaper.di) from={5*period} to={6*period}
-.meas tran greatest_driver max v(xcore.xshaper.di) from={5*period} to={6*period}
+.meas tran least_first min v(xcore.xshaper.xdi.inverse) from={5*period} to={6*period}
+.meas tran greatest_first max v(xcore.xshaper.xdi.inverse) from={5*period} to={6*period}
+.meas tran least_start min v(xcore.xshaper.di) from={5*period} to={6*period}
+.meas tran greatest_start max v(xcore.xshaper.di) from={5*period} to={6*period}
+.meas tran least_stop min v(xcore.xshaper.dqb) from={5*period} to={6*period}
+.meas tran greatest_stop max v(xcore.xshaper.dqb) from={5*period} to={6*period}
 .meas tran least_nand min v(xcore.xshaper.xg0.low) from={5*period} to={6*period}
 .meas tran greatest_nand max v(xcore.xshaper.xg0.low) from={5*period} to={6*period}
 .meas tran least_gate min v(xcore.lo0) from={5*period} to={6*period}

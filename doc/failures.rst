@@ -81,6 +81,9 @@ Scaled-down shapers race or die
 Other arrangements within the power budget
    NOR last straight from the drivers overlapped or peaked at 0.79 of vdd at ss_hot. A final pull-up whose source is a driver output (1.67 mW) sagged with its source and peaked at 0.70 of vdd at ss_hot. An extra pull-down driven by the next phase fought the inverter's PMOS. Taking the stop from the first stage, or the NAND straight from it, made the pulse end late (overlaps of 16 to 87 ps) because the 2/4 um input stage is slow. A NOR with an inverted start input, whose boundaries come from one edge and so do not see the divider's skew, peaked at 0.87 of vdd at best at ss_hot with a gap of 0.4 ps (scratch decks).
 
+Cheaper arrangements lost the pulse at ss_hot
+   Aiming at 2.4 mW for the shaper and switch gates, these were tried on the extracted core with bench shaper: an inverter on each start input, so that one edge sets each boundary, let the NAND output fall only to 0.39 to 0.5 V at ss_hot at 2.9 to 3.8 mW, because the inverter's 50 ps at ss_hot shortens the NAND's window, and with the NAND stack swapped the pulse died at tt; the stop taken from the 2/4 um first stage overlapped at tt (D 0.265) and died at ss_hot at 1.9 to 2.4 mW; an NMOS on the switch gate driven by the next phase's start fought the inverter's PMOS and left the gate at 0.73 to 0.79 of vdd at ss_hot; a local inverter on each NAND input (2.92 mW) died at ss_hot; a feedback NMOS from the switch gate to the NAND could only be drawn as a column of its own, whose wires left the gate at 0.81 of vdd at ss_hot; a three-stage driver had a flatter skew and full swing at ss_hot at 3.8 mW, but scaled to 2.3 to 2.5 mW it overlapped at tt or ff_cold or lost swing at ss_hot. A split output stage was not simulated because the layout script refused its netlist. About 300 sizings of the built arrangement traded the gap at tt against the swing at ss_hot below 2.9 mW. The built shaper was resized instead (3 um switches, NAND start NMOS 5.5 um, stop NMOS 9 um, start PMOS 1 um, stop PMOS 16 um, inverter 6.5/5.5 um) to 2.94 mW; the 1.8 mW budget is not met. An inverter PMOS of 6 um lifted the ss_hot gate with early complements to 1.047 V but cut the ff_cold gap with late complements to 4.54 ps.
+
 Layout
 ------
 

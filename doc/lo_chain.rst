@@ -100,11 +100,11 @@ The split-write divider is not built. With it the whole circuit at ss_hot has an
 Shaper
 ------
 
-Each divider output drives one driver: the fixed 2/4 um input inverter and an 8/14 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND of two 8 um series NMOS, a weak 4 um PMOS on the input that starts the pulse and a strong 20 um PMOS on the input that stops it, followed by an inverter of 9/9 um that drives its two switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. Each driver feeds the start input of one gate and the stop input of the next, so all four drivers carry the same load. The gap comes from the pulse gate's thresholds: the weak start PMOS lets the series NMOS pull the NAND output down only once the start input is well up, the strong stop PMOS pulls it up as soon as the stop input begins to fall, and the inverter's strong NMOS gives it a low threshold, so each pulse starts late and ends early. With the sharp driver edges that skew grows about 2.3 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times.
+Each divider output drives one driver: the fixed 2/4 um input inverter and an 8/14 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND whose series NMOS are 5.5 um on the input that starts the pulse (next to the output) and 9 um on the input that stops it, with a 1 um PMOS on the start input that only holds the NAND output between pulses and a strong 16 um PMOS on the stop input, followed by an inverter of 6.5/5.5 um that drives its two 3 um switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. Each driver feeds the start input of one gate and the stop input of the next, so all four drivers carry the same load. The gap comes from the pulse gate's thresholds: the weak start NMOS pulls the NAND output down only once the start input is well up, the strong stop PMOS pulls it up as soon as the stop input begins to fall, and the inverter's stronger NMOS gives it a low threshold, so each pulse starts late and ends early. With the sharp driver edges that skew grows about 2.2 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times. The 9 um stop NMOS brings the NAND output within 5 % of the rail at the ss corners.
 
 In a NAND the input whose rising edge starts the pulse drives the NMOS next to the output; the plan's rule for NOR gates (the starting input on the PMOS next to the output) becomes this rule for the NAND, and all four gates are built alike.
 
-.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs c.CORNER)
+.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs build/runs/shaper2 on 2026-12-23)
    :header-rows: 1
 
    * - Corner
@@ -116,60 +116,62 @@ In a NAND the input whose rising edge starts the pulse drives the NMOS next to t
      - Switch gate least / greatest (V)
      - Power (mW)
    * - tt
-     - 8.92
-     - 0.198
-     - 30.1 / 13.9
+     - 9.37
+     - 0.195
+     - 34.5 / 14.4
      - -0.03 / 1.24
-     - -0.02 / 1.26
-     - -0.05 / 1.29
-     - 3.41
+     - -0.03 / 1.29
+     - -0.06 / 1.30
+     - 2.94
    * - ss_cold
-     - 18.0
-     - 0.166
-     - 41.5 / 19.7
-     - -0.06 / 1.19
-     - 0.08 / 1.16
-     - -0.11 / 1.14
-     - 2.58
+     - 18.8
+     - 0.162
+     - 43.9 / 20.6
+     - -0.06 / 1.18
+     - 0.03 / 1.19
+     - -0.11 / 1.12
+     - 2.25
    * - ss_hot
-     - 20.6
-     - 0.155
-     - 46.8 / 23.3
-     - -0.05 / 1.16
-     - 0.11 / 1.15
-     - -0.07 / 1.06
-     - 2.52
+     - 20.9
+     - 0.152
+     - 49.0 / 24.2
+     - -0.04 / 1.15
+     - 0.05 / 1.19
+     - -0.08 / 1.05
+     - 2.21
    * - ff_cold
-     - 7.11
-     - 0.211
-     - 20.9 / 9.9
+     - 7.06
+     - 0.210
+     - 23.4 / 10.3
      - -0.03 / 1.37
-     - -0.04 / 1.37
      - -0.05 / 1.41
-     - 4.24
+     - -0.06 / 1.42
+     - 3.65
 
-At ss_hot the switch gates reach 1.06 V, 98 % of the 1.08 V supply, and at ss_cold 1.14 V. The NAND output falls only to 0.08 V at ss_cold and 0.11 V at ss_hot, outside the 5 % band that the plan asks of every node of the pulse path; a NAND NMOS of 10 um brings it to 0.06 V but cuts the gap at tt to 2.6 ps.
+At ss_hot the switch gates reach 1.05 V, 97 % of the 1.08 V supply, and at ss_cold 1.12 V; the NAND output falls to 0.05 V at ss_hot and 0.03 V at ss_cold, within the 5 % band. With 80 ps input edges at ss_hot (a scratch copy of the bench) the gap is 20.3 ps and the switch gate swings -0.08 to 1.05 V.
 
-.. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs cshaper_late.CORNER and cshaper_early.CORNER)
+.. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs build/runs/shaper2le on 2026-12-23)
    :header-rows: 1
 
    * - Corner
      - Late: gap (ps) / duty / switch gate greatest (V)
      - Early: gap (ps) / duty / switch gate greatest (V)
    * - tt
-     - 6.94 / 0.203 / 1.29
-     - 7.18 / 0.193 / 1.29
+     - 7.43 / 0.200 / 1.30
+     - 7.85 / 0.190 / 1.30
    * - ss_hot
-     - 18.9 / 0.162 / 1.08
-     - 20.2 / 0.147 / 1.02
+     - 19.2 / 0.159 / 1.07
+     - 20.8 / 0.145 / 1.02
    * - ff_cold
-     - 5.20 / 0.216 / 1.41
-     - 5.31 / 0.207 / 1.41
+     - 5.15 / 0.215 / 1.42
+     - 5.34 / 0.205 / 1.42
+
+With early complements at ss_hot the switch gates peak at 1.020 V, 6 mV under the 5 % band, as the cut before this one did.
 
 Shaper arrangements tried
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-All with 4 um switches. The first five used ideal 15 pF hold capacitors and 5 fF of wire a node on the schematic; the rest the extracted core. Searches of scaled-down sizings and of other arrangements within the power budget are in Design failures, section Pulse shaper.
+The rows above the cheaper arrangements had 4 um switches and the built one has 3 um. The first five used ideal 15 pF hold capacitors and 5 fF of wire a node on the schematic; the rest the extracted core. Searches of scaled-down sizings and of other arrangements within the power budget are in Design failures, section Pulse shaper.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +236,19 @@ All with 4 um switches. The first five used ideal 15 pF hold capacitors and 5 fF
      - 1.14 V, gap 6.9 and 6.0 ps, NAND output to 0.06 and 0.05 V
      - 3.0 and 2.8 ps
      - the stronger pull-down starts the pulse early and closes the gap
-   * - As built
+   * - 4 um switches, NAND of 8 um series NMOS with 4 um start and 20 um stop PMOS, inverter of 9/9 um (the cut before this one)
      - 8.9 ps / 0.198 / 3.41 mW
-     - 1.06 V, gap 20.6 ps
+     - 1.06 V, gap 20.6 ps, NAND output to 0.11 V
+     - 7.1 ps
+     - 3.41 mW, and the NAND output 0.11 V off the rail at ss_hot
+   * - Cheaper arrangements: an inverter on each start input, the stop from the first stage, a pull-down from the next phase, a three-stage driver, local inverters on the NAND inputs (Design failures, Pulse shaper)
+     - 1.9 to 3.8 mW
+     - pulse lost or under 0.85 of vdd, except the three-stage driver at 3.8 mW
+     - 
+     - lost the pulse at ss_hot, or overlapped at tt when scaled down
+   * - As built: 3 um switches, NAND start NMOS 5.5 um, stop NMOS 9 um, start PMOS 1 um, stop PMOS 16 um, inverter 6.5/5.5 um
+     - 9.4 ps / 0.195 / 2.94 mW
+     - 1.05 V, gap 20.9 ps
      - 7.1 ps
      - built
 

@@ -257,7 +257,7 @@ Shares of the I/Q skew
 
 The skew bench (ovamix/skew.py, configuration sweeps/skew.toml, ``make skew``) runs the divider and mixcore schematics for 3.5 ns with the benches' clock and 500 ohm RF legs held at plus and minus 50 mV. The centre of each window is the centroid in time of its two switches' channel currents, so the switches' own threshold mismatch counts; the I/Q skew is the mean centre of the Q windows less that of the I windows, less T/4. For each seeded sample the bench runs five copies of the netlist: one with every transistor's mismatch, and one for each block with the kit's mismatch switch mm_ok=0 on every transistor outside it. A device with mm_ok=0 takes no random draw, so each is followed by a grounded twin that takes it and keeps the later devices' draws in step. Capacitor mismatch stays on and moves no window centre.
 
-.. list-table:: I/Q skew, sigma of 20 samples at tt, schematic (``make skew``; the present shaper at 841ebf1, 17.1 core-minutes; the shaper before it at 46acf0d, 14.4 core-minutes)
+.. list-table:: I/Q skew, sigma of 20 samples at tt, schematic (``make skew``; the present shaper at 10f019a, 284 s on three cores; the shaper before it at 841ebf1, 17.1 core-minutes)
    :header-rows: 1
 
    * - Block
@@ -266,27 +266,27 @@ The skew bench (ovamix/skew.py, configuration sweeps/skew.toml, ``make skew``) r
      - Shaper before (ps)
    * - divider latches and buffers
      - 0.5
+     - 0.98
      - 0.93
-     - 1.01
    * - drivers
      - 0.3
+     - 0.95
      - 0.91
-     - 1.07
    * - pulse gates
      - 0.4
+     - 0.31
      - 0.29
-     - 0.32
    * - switches
      - 0.2
+     - 0.17
      - 0.20
-     - 0.21
    * - all
      - 0.75
+     - 1.66
      - 1.58
-     - 1.74
    * - least gap, mean less and plus 3 sigma (ps)
      - at least 0
+     - -9.09 / 6.52
      - -7.87 / 7.55
-     - -9.25 / 7.23
 
-In every sample of the earlier run the four shares add to the skew with all mismatch within 0.12 ps. The drivers and the divider are each about three times their budget; which of their devices carry the share was not measured. With 1.58 ps of I/Q skew one sigma, the phase row's 3 sigma would be near 4.2 degrees against its 3 degrees. The gap under mismatch is negative in mean less 3 sigma because a sample's least of four gaps moves with these skews.
+In every sample of the earlier run the four shares add to the skew with all mismatch within 0.12 ps. The drivers and the divider are each about three times their budget; which of their devices carry the share was not measured. With 1.66 ps of I/Q skew one sigma, the phase row's 3 sigma would be near 4.4 degrees against its 3 degrees. The gap under mismatch is negative in mean less 3 sigma because a sample's least of four gaps moves with these skews.

@@ -49,7 +49,7 @@ First review
      - A frozen clock at the first operating point connects only one channel, and 35 to 90 cycles cover under a time constant, so the offset bench reads 5 to 25 % of the settled offset.
      - serious
      - Both channels' hold nodes are preset with .ic, without uic, and the settled value is fitted (see the second review, case 1).
-     - offset.offset_i_mv, offset.offset_q_mv; the ten-time-constant comparison and the mis-sized input device run are pending
+     - offset.offset_i_mv, offset.offset_q_mv; ``make offset-device`` and ``make fitcheck`` (Measurement checks)
    * - DR8
      - The filter output has two nearly equal poles, so 60 cycles leave 92 % of a preset error and a fit of the output returns the preset.
      - serious
@@ -139,8 +139,8 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
      - Row iq_phase_error, run on the extracted core. Each block's share of the skew comes from the skew bench (LO chain, Shares of the I/Q skew): the divider and the drivers are about three times their budget.
    * - FC6
      - 3.96 mW at tt against 4 mW.
-     - Switches of 4/0.13 um (166 ohm) and hold capacitors of 16.0 pF.
-     - Row power. Open: the whole circuit draws more than 4 mW at tt; the README's Results give the figure and the split by block. The shaper that reaches the rail at the ss corners costs 3.4 mW against its 1.8 mW budget.
+     - Switches of 3/0.13 um (227 ohm) and hold capacitors of 14.2 pF; the shaper resized to 2.94 mW.
+     - Row power. Open: the whole circuit draws more than 4 mW at tt; the README's Results give the figure and the split by block. The shaper that reaches the rail at the ss corners costs 2.9 mW against its 1.8 mW budget.
    * - FC7
      - The CI may not fit a smaller machine.
      - A budget of 180 core-minutes for the whole of .ci/run, reported in each closing note.
@@ -164,7 +164,7 @@ Reading of the revised plan
    * - P1
      - The duty target of 0.21 left 3.5 ps of gap.
      - D follows from the gap; the hold capacitors are sized at the measured duty.
-     - Rows lo_overlap, lo_gap_mismatch and conv_gain. The shaper gives D = 0.202 at tt on the extracted core with ideal inputs, and the hold capacitors of 16.0 pF follow from it with Ron = 166 ohm.
+     - Rows lo_overlap, lo_gap_mismatch and conv_gain. The shaper gives D = 0.195 at tt on the extracted core with ideal inputs, and the hold capacitors of 14.2 pF follow from it with Ron = 227 ohm.
    * - P2
      - A pulse path at fanout two dies at ss_hot, and fanout 1.4 costs the power margin.
      - The arrangement was chosen from block benches at the four corners (LO chain); the narrow pulse passes two stages.

@@ -51,7 +51,7 @@ The Q filter's gain and pole equal the I filter's. At tt the sync bench also giv
 
 ## Use
 
-`make sim` runs the sync bench on the whole circuit at the typical corner and prints its figures. `make gds` draws mixcore into build/gds/mixcore.gds. `make check` runs the measurement tests, draws mixcore, then runs `signoff run` on every configuration in signoff/ (ovamix, judged with the extracted mixcore and the other cells as schematics, and mixcore, with its DRC, LVS, extraction and own row), then prints the list of open items in signoff/pending. `make crossings` runs the crossings of the corner ranges outside CI, and `make skew` the skew bench's 20 samples of each block's share of the I/Q skew at tt on the schematics; both configurations, in sweeps/, are outside CI. `make test` runs the tests alone. `.ci/run` installs what the checks use and calls `make check`.
+`make sim` runs the sync bench on the whole circuit at the typical corner and prints its figures. `make gds` draws mixcore into build/gds/mixcore.gds. `make check` runs the measurement tests, draws mixcore, then runs `signoff run` on every configuration in signoff/ (ovamix, judged with the extracted mixcore and the other cells as schematics, and mixcore, with its DRC, LVS, extraction and own row), then prints the list of open items in signoff/pending. `make crossings` runs the crossings of the corner ranges outside CI, `make skew` the skew bench's 20 samples of each block's share of the I/Q skew at tt on the schematics, and `make fitcheck` the sync fit against runs of ten hold time constants at the four corners; their configurations, in sweeps/, are outside CI. `make offset-device` runs the offset bench at tt on a copy of the project with one OTA input device mis-sized. `make test` runs the tests alone. `.ci/run` installs what the checks use and calls `make check`.
 
 The project needs `signoff`, its sign-off command, together with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list.
 
@@ -61,9 +61,9 @@ The project needs `signoff`, its sign-off command, together with ngspice 45 and 
 |---|---|
 | cells | one SPICE subcircuit file a block, and the top cell ovamix |
 | layout | the script that draws mixcore with the kit's PCells from its netlists, and the one that draws its picture |
-| sweeps | configurations run outside CI: block benches while designing, and the crossings of the corner ranges |
+| sweeps | configurations run outside CI: block benches while designing, the crossings of the corner ranges, the skew shares and the fit check |
 | benches | the ngspice decks that signoff runs; benches/blocks holds the block benches |
 | ovamix | the measurement code that reads the decks' waveforms and prints figures |
-| tests | tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
+| tests | tests of the measurement code, their inputs and the planted offset case in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the LO chain, the corner crossings, the design review table, the design failures and the layout pictures |
+| doc | the LO chain, the corner crossings, the measurement checks, the design review table, the design failures and the layout pictures |

@@ -124,11 +124,11 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC2
      - No LO at ss_cold and ss_hot: slow divider edges and a pulse that dies inside the drivers.
      - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider is to toggle at 5.9 GHz at the ss corners.
-     - Every row at ss_cold and ss_hot. Open: fed ideal inputs the shaper's switch gates reach 98 % of vdd at ss_hot, but its NAND node falls only to 0.11 V there (LO chain), and the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
+     - Every row at ss_cold and ss_hot. Open: fed ideal inputs every node of the shaper's pulse path swings within 5 % of both rails at every corner (LO chain), but the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
    * - FC3
      - Two of the 20 mismatch samples of the phase row overlap I and Q.
      - A row of the project's configuration on sync.lo_gap_ps over the same 20 samples at tt, mean less 3 sigma at least 0.
-     - Row lo_gap_mismatch.
+     - Row lo_gap_mismatch. signoff runs the 20 samples once for both rows: the CI run of 2026-12-24 made 21 sync runs at tt, the nominal and the 20 samples, so the row costs no core-minutes of its own. Open: -5.70 ps.
    * - FC4
      - I and Q overlap at ff_cold (gap -2.74 ps).
      - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.

@@ -27,7 +27,7 @@ sync fits the hold voltages of 24.5 ns runs with a cycle map and takes its fixed
      - 40.9
      - 41
 
-At ff_cold the fitted Q value of the 90 degree run lies 0.27 % of the RF amplitude from the long run's, over the row's 0.25 %; the gain difference is 0.017 dB. The miss is on the pending list. The tt and ff_cold runs used the shaper and switch quad before the present ones (4 um switches, 16 pF). At ss_cold and ss_hot the divider does not divide, so the check has no value there; it stays on the pending list.
+At ff_cold the fitted I value of the 0 degree run and the fitted Q value of the 90 degree run lie 0.26 and 0.27 % of the RF amplitude from the long runs', over the row's 0.25 %; the gain difference is 0.017 dB. The miss is on the pending list. The tt and ff_cold runs used the shaper and switch quad before the present ones (4 um switches, 16 pF). At ss_cold and ss_hot the divider does not divide, so the check has no value there; it stays on the pending list.
 
 Offset of a mis-sized input device
 ----------------------------------

@@ -6,7 +6,7 @@ xp2 out inverse vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ; near-equal edges, the 
 .ends driver
 
 .subckt pulse start stop out vdd vss
-xnst low start mid vss sg13_lv_nmos w=5.5u l=0.13u ng=2 ; output side, weak: late start
+xnst low start mid vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; output side, weaker than the stop nmos: late start
 xnsp mid stop vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; strong, brings the nand output to the rail at ss_hot
 xpst low start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; only holds the nand output between pulses
 xpsp low stop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; strong, ends the pulse early; each driver feeds one start and one stop

@@ -125,6 +125,30 @@ def sample_hold(
     return Sampled(edges, state, amplitude, rf_phase, edges.times, values)
 
 
+
+def common_window(sampled: list[Sampled], runs: list[Waveform], what: str, minimum_cycles: int) -> list[Sampled]:
+    # the runs share one clock, so they end together; a divider that starts a cycle later
+    # in one run only moves that run's first lo edge, and the runs are compared from there
+    ends = [run.scale[-1] for run in runs]
+    period = sampled[0].edges.period
+    if max(ends) - min(ends) > period / 2:
+        raise MeasurementError(f"{what} end at {', '.join(f'{1e9 * end:.2f}' for end in ends)} ns, a run stopped early")
+    start = max(run.times[0] for run in sampled) - period / 4
+    stop = min(run.times[-1] for run in sampled) + period / 4
+    kept = []
+    for run in sampled:
+        keep = (run.times >= start) & (run.times <= stop)
+        edges = Edges(run.edges.times[keep], run.edges.period)
+        values = {name: value[keep] for name, value in run.values.items()}
+        kept.append(Sampled(edges, run.state, run.amplitude, run.rf_phase_deg, run.times[keep], values))
+    # a run in the other divider state has its edges half a period away, one more or less in the span
+    counts = [len(run.times) for run in kept]
+    if max(counts) - min(counts) > 1:
+        raise MeasurementError(f"{what} hold {counts} lo edges in their common span, a run stopped early")
+    if min(counts) < minimum_cycles + 1:
+        raise MeasurementError(f"{what} share {min(counts) - 1} whole lo cycles, need {minimum_cycles}")
+    return kept
+
 def check_tau(tau: float, what: str, band=tau_band):
     if not band[0] <= tau <= band[1]:
         raise MeasurementError(
@@ -148,11 +172,7 @@ def analyse_hold(
     if phases != [0, 90, 180, 270]:
         raise MeasurementError(f"rf phases {phases}, need 0 90 180 270")
     sampled = [sample_hold(waveforms[phase], channels, lo, sync_cycles, divider=divider) for phase in phases]
-
-    # the four runs share one clock
-    counts = [len(run.times) for run in sampled]
-    if max(counts) - min(counts) > 1:
-        raise MeasurementError(f"the four rf phases hold {counts} lo edges, a run stopped early")
+    sampled = common_window(sampled, [waveforms[phase] for phase in phases], "the four rf phases", sync_cycles)
 
     # rf phase steps against lo0
     reference = sampled[0].rf_phase_deg
@@ -221,9 +241,7 @@ def analyse_offset(runs: list[Waveform], holds: list[str], outputs: list[str], l
 
     # the offset does not turn over with the divider state, so the runs are taken as they are
     sampled = [sample_hold(run, holds, lo, offset_cycles, rf=None, turn=False) for run in runs]
-    counts = [len(run.times) for run in sampled]
-    if max(counts) - min(counts) > 1:
-        raise MeasurementError(f"the offset runs hold {counts} lo edges, a run stopped early")
+    sampled = common_window(sampled, runs, "the offset runs", offset_cycles)
 
     # presets
     first = {name: np.array([run.real(name)[0] for run in runs]) for name in holds + outputs}

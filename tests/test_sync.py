@@ -272,6 +272,21 @@ def test_one_run_stopped_early_fails(tmp_path, nominal):
         run(folder)
 
 
+def test_one_run_starting_its_lo_late_keeps_the_figures(tmp_path, nominal, figures):
+    # the divider of the 90 degree run starts two lo cycles late: that run's first lo pulses are missing
+    folder = copy(nominal, tmp_path / "late")
+
+    def late(columns):
+        early = columns["time"] < 2.5 * period
+        for name in ("lo0", "lo90", "lo180", "lo270"):
+            columns[name] = np.where(early, 0.0, columns[name])
+
+    rewrite(folder / "sync_90.txt", late)
+    late_figures = run(folder)
+    for name in ("conv_gain_db", "chain_gain_db", "iq_phase_err_deg"):
+        assert late_figures[name] == pytest.approx(figures[name], abs=0.01)
+
+
 def keep_before(columns, stop):
     keep = columns["time"] <= stop
     for name in columns:

@@ -119,28 +119,28 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
      - Covered by, and status
    * - FC1
      - Without initial conditions on the latch nodes the divider rests with i = ib = 0 and q = qb = vdd, from its operating point and after a supply ramp with the clock running, and the whole circuit gives no output.
-     - Each latch has keepers of 0.5/1 um and a start path, two series pairs that conduct only while s and sb are level and push them apart. No bench presets a divider or shaper node; the startup bench runs its ramp with the clock running and prints lo_start_ns.
-     - Row lo_start (startup.lo_start_ns, at most 150 ns) at every corner, and every whole-circuit bench running without presets. The divider starts from its operating point and after a ramp at all four corners and at sf and fs (block bench divider_start); at ss_cold and ss_hot it starts but does not divide by two (FC2).
+     - Each latch's pull-down data inputs come through inverters of the opposite inputs, so a latch fed a high level pair turns its writes off and its offset keepers resolve it; a footer on the pull-downs, turned off by a slow detector while i and ib both rest high, ends the one remaining trap, in which every node rests low (LO chain, Divider). No bench presets a divider or shaper node; the startup bench runs its ramp with the clock running and prints lo_start_ns.
+     - Row lo_start (startup.lo_start_ns, at most 150 ns) at every corner, and every whole-circuit bench running without presets. The divider starts from its operating point and after a ramp at all four corners and at sf and fs (block bench divider_start, run build/runs/divider4).
    * - FC2
      - No LO at ss_cold and ss_hot: slow divider edges and a pulse that dies inside the drivers.
-     - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider is to toggle at 5.9 GHz at the ss corners.
-     - Every row at ss_cold and ss_hot. Open: fed ideal inputs every node of the shaper's pulse path swings within 5 % of both rails at every corner (LO chain), but the divider does not divide at a 4.9 GHz clock at ss_cold and ss_hot (block bench divider_toggle), so there is no LO there.
+     - The shaper became drivers that carry the 50 % signals with sharp edges, then a NAND and one inverter per phase, so the narrow pulse passes two stages. The divider's writes moved their clock devices, three times the data devices, to the rails, and its 2/4 um output buffers give 65 ps edges at ss_hot.
+     - Every row at ss_cold and ss_hot: the whole circuit has an LO at all four corners, and the rows conv_gain, function, lo_overlap, offset_i, offset_q and lo_start are met there (README, Results). Open: the divider toggles to 5.5 GHz at the ss corners against 5.9 GHz (block bench divider_toggle, run build/runs/divider4t).
    * - FC3
      - Two of the 20 mismatch samples of the phase row overlap I and Q.
      - A row of the project's configuration on sync.lo_gap_ps over the same 20 samples at tt, mean less 3 sigma at least 0.
-     - Row lo_gap_mismatch. signoff runs the 20 samples once for both rows: the CI run of 2026-12-24 made 21 sync runs at tt, the nominal and the 20 samples, so the row costs no core-minutes of its own. Open: -5.70 ps.
+     - Row lo_gap_mismatch. signoff runs the 20 samples once for both rows: the CI run of 2026-12-24 made 21 sync runs at tt, the nominal and the 20 samples, so the row costs no core-minutes of its own. Open: the mean less 3 sigma is negative (README, Results).
    * - FC4
      - I and Q overlap at ff_cold (gap -2.74 ps).
      - A gap made by the pulse gate's thresholds on sharp driver edges; the divider's skew to be 2 ps or less.
-     - Row lo_overlap at every corner, and the crossings run (Corner crossings). The nominal gap is positive at tt and ff_cold but under the 5 ps target at tt (README, Results), because the divider's skew is 3.5 to 4.5 ps there.
+     - Row lo_overlap at every corner, and the crossings run (Corner crossings). The row is met at all four corners; the nominal gap is under the plan's 5 ps at tt, ss_cold and ff_cold (README, Results), on the pending list as lo_gap_target.
    * - FC5
      - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
      - Sharp full-swing edges and edge-setting devices sized for matching.
-     - Row iq_phase_error, run on the extracted core. Each block's share of the skew comes from the skew bench (LO chain, Shares of the I/Q skew): the divider and the drivers are about three times their budget.
+     - Row iq_phase_error, run on the extracted core. Open: 3 sigma of 3.8 degrees with the present divider, whose matched output stages cut its share of the I/Q skew from 0.98 to 0.63 ps; the drivers' 0.80 ps is now the largest share (skew bench, LO chain, Shares of the I/Q skew).
    * - FC6
      - 3.96 mW at tt against 4 mW.
      - Switches of 3/0.13 um (227 ohm) and hold capacitors of 14.2 pF; the shaper resized to 2.94 mW.
-     - Row power. Open: the whole circuit draws more than 4 mW at tt; the README's Results give the figure and the split by block. The shaper that reaches the rail at the ss corners costs 2.9 mW against its 1.8 mW budget.
+     - Row power. Open: the whole circuit draws 4.8 mW at tt (README, Results). The shaper that reaches the rail at the ss corners costs about 3.0 mW against its 1.8 mW budget and the divider 1.08 mW against 0.6 mW.
    * - FC7
      - The CI may not fit a smaller machine.
      - A budget of 180 core-minutes for the whole of .ci/run, reported in each closing note.
@@ -164,11 +164,11 @@ Reading of the revised plan
    * - P1
      - The duty target of 0.21 left 3.5 ps of gap.
      - D follows from the gap; the hold capacitors are sized at the measured duty.
-     - Rows lo_overlap, lo_gap_mismatch and conv_gain. The shaper gives D = 0.195 at tt on the extracted core with ideal inputs, and the hold capacitors of 14.2 pF follow from it with Ron = 227 ohm.
+     - Rows lo_overlap, lo_gap_mismatch and conv_gain. The hold capacitors of 14.2 pF were sized at D = 0.195 with Ron = 227 ohm; the whole circuit now gives D = 0.203 at tt and a hold time constant of 50 ns (README, Results).
    * - P2
      - A pulse path at fanout two dies at ss_hot, and fanout 1.4 costs the power margin.
      - The arrangement was chosen from block benches at the four corners (LO chain); the narrow pulse passes two stages.
-     - Every row at ss_hot and ss_cold, the row power and the power split. Open, as FC2 and FC6.
+     - Every row at ss_hot and ss_cold, the row power and the power split. The ss rows are met; the power is open, as FC6.
    * - P3
      - The phase budget mixed a window centre with the I/Q skew.
      - The budget is on the I/Q skew, 0.75 ps.

@@ -22,7 +22,7 @@ True-to-complement skew grows at the slow corners
    The skew was trimmed by the output buffer's PMOS to NMOS ratio at tt, and the buffer's asymmetry grew three to four times at the ss corners (5.2 ps at ss_hot, 7.5 ps at ss_cold). Buffers on the loop-inverter outputs gave 9.7 ps at tt; a weak cross-coupled pair across each output pair brought it to 3.5 to 4.5 ps at tt and 1.0 ps at ff_cold, but it is 5.0 to 7.4 ps at the ss corners and 17 to 21.5 ps at sf and fs (block bench divider_skew). Not fixed; on the pending list.
 
 Divider does not divide at the ss corners
-   The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. A start path gated by the hold phase of the clock, a three-high NMOS stack with minimum keepers that cannot fight the pass gates, stayed stuck at ss_hot from the operating point and after the ramp, with loop inverters of 2/4 um (which then no longer divided at 4.9 GHz) and of 3.5/5 um (which divided at 4.9 GHz but not at 5.0 GHz) (block benches divider_start and divider_toggle, schematic). Not fixed; on the pending list.
+   The latch that starts by itself (keepers of 0.5/1 um, loop inverters of 2/4 um for power) runs at a period of 656 to 774 ps at ss_hot with a 4.9 GHz clock, so it does not divide by two there (block bench divider_toggle). Pass gates of 5/10 um and loop inverters of 4.8/8 um divide at 4.9 GHz at ss_hot but stay stuck after the ramp; stronger start pairs (1/2 um), with or without keepers of 0.7/1.4 um, lose the division at 4.9 GHz at ss_hot. Every pass-gate latch sizing tried reached at most 5.2 to 5.3 GHz at ss_hot, against 5.9 GHz. A start path gated by the hold phase of the clock, a three-high NMOS stack with minimum keepers that cannot fight the pass gates, stayed stuck at ss_hot from the operating point and after the ramp, with loop inverters of 2/4 um (which then no longer divided at 4.9 GHz) and of 3.5/5 um (which divided at 4.9 GHz but not at 5.0 GHz) (block benches divider_start and divider_toggle, schematic). Fixed by a new latch (below, Split divider rests with every node low); the 5.9 GHz target is still on the pending list.
 
 Writes on both rails hold a level ring
    A latch whose storage nodes are written by clocked stacks on both rails (NMOS 4 um over 4 um, PMOS 9 um over 9 um, minimum keepers) divides up to 5.4 GHz at ss_hot and 5.2 GHz at ss_cold, with 0.8 to 1.3 ps of skew at tt, ss and ff_cold and 1.06 mW at tt, and it starts from its operating point at every corner. After the 100 ns supply ramp it stays stuck at all six corners: one latch rests with both nodes low, the other with both high, and each writes the other back in every transparent phase (block benches divider_start, divider_toggle, divider_skew, schematic). Start pairs in both latches of 0.3/0.6 to 1/2 um push the two latches towards states that contradict each other in the mirror ring and stayed stuck; keepers of 0.6/1.2 um with a 1/2 um start in the master started it at tt but lost the division at 4.9 GHz at ss; clocked keepers stayed stuck. Not built; the present divider stays.
@@ -50,6 +50,21 @@ Current-mode latches lack a cheap way to the rails
 
 Split write rebuilt, skew far over its target
    The split-write divider was rebuilt with the data device next to the storage node and the clock device at the rail, the master's msb pull-down (6 um) gated by a 1/2 um inverter of the slave's s and a dummy inverter on the slave's sb. It toggles to 5.5 GHz at ss_hot and 5.4 GHz at ss_cold, starts from the operating point and after the ramp at tt, ff_cold and sf, and draws 0.87 mW at tt, but its true-to-complement skew is 14.0 / 16.0 ps (i / q) at tt and 16.2 / 27.4 ps at ss_hot, with a quarter-period error of 5.6 ps at tt and output edges of 64 ps at tt and 98 ps at ss_hot. Align pairs of 0.4/0.8 um bring the skew to 10.9 / 13.8 ps at tt and 14.4 / 27.1 ps at ss_hot, and of 0.8/1.6 um to 7.0 / 10.0 and 10.3 / 23.5 ps, while the edges slow to 75 and 140 ps (divider_toggle and divider_skew decks, scratch runs, schematic). The same split in the slave as well, each latch's pull-down gated by an inverter of the other's node, does not divide at 4.9 GHz at ss_hot or ss_cold. With the clock device next to the node the split write divided by three at ss_hot. Taking i and ib from a third, symmetric latch clocked as the master and reading the slave, with a dummy 4 um gate to even the slave's loads, cut the i skew to 4.3 ps at tt but left 14.6 ps on q and a quarter-period error of 19 ps, and the slave so loaded no longer divided at ss_hot. Not built: the shaper takes 2 ps of skew at most.
+
+Single-phase, dynamic and current-mode families short at the ss corners
+   An odd ring of two clocked inverters and an inverter, which has no level state, with its complements slaved to it and clocked output latches, ran free at ss_hot: each stacked stage drove about three times its own input capacitance and took 80 to 100 ps. True single-phase flip-flops, dynamic and regenerative latches and odd rings with fed-forward complements never divided at 4.9 GHz at ss_hot or ss_cold; the best divided at tt and ff_cold with 14 to 18 ps of skew and 0.80 mW. Current-mode loops with rppd loads divided at tt, sf, fs and ff_cold, but the latch swing of about 0.5 V leaves NMOS gates at the low level conducting and PMOS gates with almost no drive, so every converter tried (clocked sense pairs, mirror amplifiers with swapped inputs, clocked stages with full-rail PMOS data) missed the rails at ss_hot or cost 0.9 to 1.3 mW; at 50 to 90 uA a latch the loop itself held a balanced state at ss (scratch decks, schematic). Not built.
+
+Split divider rests with every node low
+   With every pull-down data input taken through an inverter of the opposite input, a latch whose inputs are both high turns both writes off and its keepers resolve it, but a latch whose inputs are both low turns both pull-ups and both pull-downs on. The pull-downs win, so a state in which all four storage nodes sit low holds itself: from its operating point the divider stayed there at fs with 7 um pull-up data devices and at tt and ff_cold with 8 um, while the block benches' own start runs happened to pass (scratch decks, schematic). Fixed with a footer shared by each latch's pull-downs and a slow detector on i and ib that turns the footers off while both rest high; the divider then starts at all six corners from its operating point and after the ramp.
+
+Divider starts late in some mismatch samples
+   With the offset keeper's NMOS 1.5 times its partner's (0.22 against 0.15 um), the keepers' own threshold mismatch, about 28 mV one sigma at 0.15 um, could cancel the offset. In 5 of the 20 sync samples and 5 of the 48 offset samples one of the runs started its divider up to 0.8 ns late from its operating point, so the runs held different numbers of LO edges and the benches stopped (sync and offset with samples, run build/runs/rows3), and the skew bench lost 2 of its 20 samples the same way. An offset NMOS of 0.45 um, three times its partner, fixed the worst sample (sync tt sample 3 rerun by hand) and is built.
+
+Level-free splits too slow
+   Gating each pull-down by a NOR of the opposite input and an inverter of the own input, or by a three-high stack, leaves no input state with a pull-up against a pull-down, and both start at every corner; but the NOR's series PMOS, or the third device, delay every fall, and neither divides at 5.1 GHz at ss_hot (the NOR version not at 4.9 GHz) (scratch decks, schematic). Not built.
+
+Output buffers too weak for the drawn core at ss_hot
+   With 1.3/2.6 um output buffers the divider toggled to 5.7 GHz at the ss corners, but its 89 ps edges at ss_hot left the switch gates of the extracted core at 0.77 V there and the gap at 37 ps (the same corner on the schematic core reached 1.17 V). A start NMOS strong enough to save ss_hot alone closed the gap at tt and ff_cold to about 3 ps. Fixed with buffers of 2/4 um, 65 ps edges at ss_hot, and a start NMOS of 7.5 um in place of 5.5 um; the divider's toggle limit at the ss corners fell to about 5.3 to 5.5 GHz (scratch decks on the extracted core, then sync and startup at four corners, run build/runs/whole3).
 
 Pulse shaper
 ------------
@@ -83,6 +98,15 @@ Other arrangements within the power budget
 
 Cheaper arrangements lost the pulse at ss_hot
    Aiming at 2.4 mW for the shaper and switch gates, these were tried on the extracted core with bench shaper: an inverter on each start input, so that one edge sets each boundary, let the NAND output fall only to 0.39 to 0.5 V at ss_hot at 2.9 to 3.8 mW, because the inverter's 50 ps at ss_hot shortens the NAND's window, and with the NAND stack swapped the pulse died at tt; the stop taken from the 2/4 um first stage overlapped at tt (D 0.265) and died at ss_hot at 1.9 to 2.4 mW; an NMOS on the switch gate driven by the next phase's start fought the inverter's PMOS and left the gate at 0.73 to 0.79 of vdd at ss_hot; a local inverter on each NAND input (2.92 mW) died at ss_hot; a feedback NMOS from the switch gate to the NAND could only be drawn as a column of its own, whose wires left the gate at 0.81 of vdd at ss_hot; a three-stage driver had a flatter skew and full swing at ss_hot at 3.8 mW, but scaled to 2.3 to 2.5 mW it overlapped at tt or ff_cold or lost swing at ss_hot. A split output stage was not simulated because the layout script refused its netlist. About 300 sizings of the built arrangement traded the gap at tt against the swing at ss_hot below 2.9 mW. The built shaper was resized instead (3 um switches, NAND start NMOS 5.5 um, stop NMOS 9 um, start PMOS 1 um, stop PMOS 16 um, inverter 6.5/5.5 um) to 2.94 mW; the 1.8 mW budget is not met. An inverter PMOS of 6 um lifted the ss_hot gate with early complements to 1.047 V but cut the ff_cold gap with late complements to 4.54 ps.
+
+Driver output coupling costs the pulse at ss
+   A cross-coupled inverter of 2/3.5 um between each driver's output and its complement's lines up true and complement edges and cut the I/Q skew of the skew bench from 1.66 to 1.01 ps one sigma with the earlier divider, the lo_gap mean less 3 sigma to -1.35 ps; but it added about 0.5 mW and the switch gates peaked at 0.87 V at ss_hot. Stronger start NMOS or weaker stop PMOS traded that swing back against the gap at tt (skew bench and shaper benches, extracted core). Not built.
+
+Unit devices lengthen the drawn core's wires
+   Building the drivers' wide devices from parallel unit instances averages the kit's per-instance L error in the skew bench, which runs schematics, but the layout script gives every instance a column, so the driver output's wire grew from 20.8 to 35.2 fF and the first stage's from 6.9 to 19.8 fF, the power rose from 2.94 to 3.50 mW and the pulse died at ss (shaper benches, extracted core). Not built.
+
+Clock-gated pulse gates lose the pulse at ss_hot
+   Pulse gates that AND a buffered clock with a select from the divider make every window a clock half period, with no divider or driver delay between I and Q; with ideal selects they gave a 11.5 ps gap and D = 0.199 at tt for 2.69 mW, but at ss_hot the 102 ps clock high time passes four stages and the switch gates peaked at 0.70 V, and the selects would need a clock-to-output delay inside a 10 to 90 ps window at every corner (scratch deck, schematic switch quad). Not pursued.
 
 Layout
 ------
@@ -119,6 +143,9 @@ Operating point of the ota bench needed source stepping at ss_cold
 
 Benches
 -------
+
+Runs of one bench started their LO apart
+   Under mismatch the divider of one of the four sync runs, or of the three offset runs, sometimes made a slip in its first nanosecond from its operating point, so that run held two LO edges fewer and the benches stopped on their check that the runs share one clock (5 of 20 sync samples and 5 of 48 offset samples with the earlier keepers, 1 of 20 sync samples after, runs build/runs/rows3 and rows4). The runs do share one clock, and the slip only moves a run's first edge. The benches now compare the runs over the span that all of them cover after their skipped cycles, and fail as before when the runs end at different times, hold more than one edge apart in that span, or share too few cycles; a synthetic run whose LO starts two cycles late gives the nominal figures (tests/test_sync.py).
 
 Hold fit blind to charge carried between I and Q
    The first sync measurement fitted each channel with its own exponential. The RF nodes carry charge from one window into the next, which couples I and Q as a slow rotation, so the two traces are not pure exponentials and the fit extrapolated a Q settled value 4 % of the RF amplitude away from the long run's. The hold voltages are now fitted as a linear map from one LO cycle to the next, shared by I and Q, whose fixed point is the settled value. Against a 450 ns sync run at tt for RF phases 0 and 90 (about ten time constants, on an earlier draft of the divider and shaper, schematic) it reads 0.05 dB high, where the exponential fit read 0.08 dB low.

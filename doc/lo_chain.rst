@@ -6,57 +6,75 @@ The LO chain turns the 4.9 GHz clock into four switch-gate phases of duty just b
 Divider
 -------
 
-Each latch has pass gates of 3/6 um, cross-coupled keepers of 0.5/1 um, loop inverters of 2/4 um and a start path. The master is transparent while ckp is high and drives i through a 1/2 um buffer; the slave drives q. A weak cross-coupled pair of 0.4/0.8 um ties each true and complement output pair.
+Each latch writes both of its nodes through clocked stacks. The data devices (3 um NMOS, 6.5 um PMOS) sit at the node and the clock devices, three times wider, at the rails, so the clock devices load only the clock source and each node carries only the data devices' drains. A node x is written as the inverse of its input a: the pull-up's data gate is a itself, and the pull-down's data gate is a 1/2 um inverter of the opposite input ab, which equals a whenever the input pair is a valid pair. The master is transparent while ckp is high and the slave while ckn is high. Each node drives the next latch's data gates, one inverter and one 2/4 um output buffer, so a true output and its complement leave their latch at the same instant and pass the same two stages, one driven by an NMOS and one by a PMOS, on their way to the shaper. At sf and fs the two stages drift in opposite directions, so the skew there stays under 2.6 ps; it is largest at the ss corners, 8.0 ps at ss_cold.
 
-The dual-rail loop is one ring of four inverters through the four storage nodes, and it holds a state in which each latch's true and complement nodes are equal. In a noiseless run a symmetric latch never leaves it. The start path is an NMOS series pair that pulls s down only while s and sb are both high, and a PMOS series pair that pulls sb up only while both are low. In normal operation one device of each pair is off. The keepers pull a level pair towards mid-supply within a hold phase, where the loop has gain, and the start pairs choose the direction.
+The loop is still the ring of four inverters through the four storage nodes of the first cut (FC1), but the split data inputs take away the states in which a latch's nodes are equal. A latch whose input pair is high has both writes off, and its keepers, one of which has an NMOS three times as wide as the other's, resolve it. A latch whose input pair is low has both pull-ups and both pull-downs on, and because each pull-down is the stronger, every node of both latches can rest low. A detector on i and ib (divider_level) catches that trap: a NAND whose series NMOS are 1 um long pulls the gate of a footer shared by each latch's pull-downs low once both outputs have rested high for a few ns, and with the pull-downs off the nodes rise and the keepers decide. The crossings of a dividing pair are too short to move the detector's node. A dummy detector gives q and qb the same load.
 
-.. list-table:: Divider, schematic, 4.9 GHz clock, each output loaded by the shaper's 2/4 um input inverter (benches divider_start, divider_skew, divider_toggle)
+The output buffers are sized for the drawn core rather than for the divider: with 1.3/2.6 um buffers the divider toggles to 5.7 GHz at the ss corners, but their 89 ps edges at ss_hot left the extracted core's switch gates at 0.77 V there. The 2/4 um buffers give 65 ps edges at ss_hot and cost about 0.2 GHz of toggle margin.
+
+.. list-table:: Divider as built, schematic, 4.9 GHz clock, each output loaded by the shaper's 2/4 um input inverter (benches divider_start, divider_skew and divider_toggle, runs build/runs/divider4 and divider4t on 2026-12-24)
    :header-rows: 1
 
    * - Corner
      - Start from operating point (ns)
      - Start after 100 ns ramp, from ramp start (ns)
      - Skew i / q (ps)
-     - Divides by two
+     - Clock to i (ps)
+     - i rise / fall, 10 to 90 % (ps)
+     - Highest clock that it divides (GHz)
      - Power (mW)
    * - tt
-     - 0.92
-     - 90.97
-     - 3.47 / 4.54
-     - yes
-     - 0.97
+     - 0.83
+     - 90.75
+     - 0.76 / 0.40
+     - 67
+     - 46.5 / 45.8
+     - not run
+     - 1.08
    * - ss_cold
-     - 1.63
-     - 92.07
-     - 7.01 / 7.41
-     - no
-     - 
+     - 0.87
+     - 91.21
+     - 7.88 / 8.02
+     - 98
+     - 60.4 / 53.4
+     - 5.5
+     - 0.79
    * - ss_hot
-     - 1.57
-     - 91.84
-     - 4.97 / 6.35
-     - no
-     - 
+     - 0.87
+     - 91.22
+     - 4.98 / 5.00
+     - 99
+     - 65.6 / 60.6
+     - 5.5
+     - 0.78
    * - ff_cold
-     - 0.84
-     - 90.77
-     - 1.02 / 1.01
-     - yes
-     - 1.23
+     - 1.01
+     - 90.81
+     - 1.19 / 0.98
+     - 48
+     - 32.0 / 32.5
+     - not run
+     - 1.38
    * - sf
-     - 0.92
-     - 90.77
-     - 20.7 / 21.5
-     - yes
-     - 0.98
+     - 0.83
+     - 90.75
+     - 1.77 / 1.57
+     - 67
+     - 44.0 / 46.9
+     - not run
+     - 1.08
    * - fs
-     - 0.91
-     - 90.77
-     - 17.0 / 16.5
-     - yes
-     - 0.97
+     - 1.24
+     - 90.75
+     - 2.57 / 2.04
+     - 67
+     - 48.8 / 45.0
+     - not run
+     - 1.08
 
-The start times at ss_cold and ss_hot say only that the outputs reach full swing: at those corners the divider runs at a period of 656 to 774 ps in place of 408 ps, so it does not divide by two, and divider_toggle gives its first failure at a 4.9 GHz clock. The targets of a 5.9 GHz toggle at ss_hot and ss_cold, 2 ps of skew and 0.6 mW are not met; signoff/pending carries them.
+The error of q against a quarter period is at most 1.2 ps (ss_hot). With the offset keeper's NMOS at 0.22 um in place of 0.45 um the skew was at most 3.4 ps except 6.7 ps at ss_cold and the quarter-period error under 0.15 ps (run build/runs/divider3), but some mismatch samples then started late (Design failures, Divider starts late in some mismatch samples).
+
+The targets of a 5.9 GHz toggle at ss_hot and ss_cold, of 2 ps of skew at every corner and of 0.6 mW are not met; signoff/pending carries them with these figures.
 
 Divider tries
 ~~~~~~~~~~~~~
@@ -92,19 +110,37 @@ Divider tries
      - at ss_hot from the operating point, where the reset is off, it fell from a valid state into the level ring within 2 ns
    * - Current-mode latches with clocked tails and rppd loads, outputs through AC-coupled self-biased inverters
      - divides at 4.9 GHz at tt and ss_hot; the outputs reach the rails at tt and ff_cold but swing at most 0.14 to 0.68 V at ss_hot; 0.9 to 1.2 mW at tt
-   * - Built cut
+   * - Pass-gate latches with keepers and start pairs (the cut built until 2026-12-24)
      - starts at every corner; divides at tt, ff_cold, sf and fs only
+   * - An odd ring of two clocked inverters and an inverter, the complements slaved to it, clocked output latches
+     - each stacked stage drives about three times its own input and takes 80 to 100 ps at ss_hot; the ring runs free and does not divide at 4.9 GHz there
+   * - Current-mode latches with rppd loads and clocked tails, each output pair converted by two mirror amplifiers with swapped inputs, inverters and a tie pair
+     - divides at tt, sf, fs (5.9 GHz) and ff_cold, not at ss_hot or ss_cold, where the amplifiers swing 0.14 to 0.86 V and the first inverters stay between 0.57 and 1.08 V; skew up to 4.9 ps at sf; 0.92 mW at tt. A working current-mode loop alone costs about 0.2 mW at tt and a level converter for four outputs about 0.3 mW
+   * - True single-phase flip-flops, dynamic and regenerative latches, and an odd ring with fed-forward complements and clocked output stages
+     - none divides at 4.9 GHz at ss_hot or ss_cold; the best divides at tt and ff_cold with 14 to 18 ps of skew and 0.80 mW at tt; a clocked stage and an inverter take 85 to 90 ps at tt
+   * - Writes on both rails with the data devices at the node and clock devices of three times their width at the rails, the master's msb pull-down gated by an inverter of the slave's ss
+     - toggles to 5.7 GHz at ss_hot and ss_cold; skew i / q 6.0 / 10.7 ps at tt and 10.0 / 17.7 ps at ss_hot; after the ramp at ss_hot the master rests with both nodes high and the slave with both low
+   * - The same split in both latches
+     - 5.5 GHz at the ss corners; the skew alternates between about +1.5 and -8.3 ps from one edge to the next at tt, because only one of the two nodes waits for an inverter
+   * - Every pull-down data gate through an inverter of the opposite input
+     - skew 1.6 to 2.6 ps at tt, ss_hot, sf and ff_cold and 4.9 ps at ss_cold, the same on both edges, quarter-period error under 0.1 ps, 5.7 GHz at ss_hot and 5.9 GHz at ss_cold; but from some operating points every node rests low (fs with 7 um pull-up data devices, tt and ff_cold with 8 um), where each pull-down overpowers its pull-up
+   * - Pull-down data gate a NOR of the opposite input and an inverter of the own input, so that no input state sets a pull-up against a pull-down
+     - starts at every corner from its operating point and after the ramp, but does not divide at 4.9 GHz at ss_hot or ss_cold: the NOR's series PMOS delay every fall
+   * - Pull-down a three-high stack gated by the own input and an inverter of the opposite one
+     - divides at 4.9 GHz at ss_hot but not at 5.1 GHz
+   * - Built: every pull-down through an inverter, a shared footer per latch and a slow detector that turns the footers off while i and ib both rest high
+     - see the table above; with 1.3/2.6 um output buffers 5.7 GHz at ss_hot and ss_cold, skew at most 2.1 ps except 4.2 ps at ss_cold, 1.01 mW at tt
 
-The split-write divider is not built. With it the whole circuit at ss_hot has an LO, but the startup bench's switch gates peak at 0.92 to 1.12 V (0.64 to 1.05 V with the dummy inverter), under the 90 % of the LO row, because its output edges of 95 to 100 ps and its complement skew leave the shaper's threshold skew too little pulse; the sync bench at ss_hot stopped on its check that the four RF runs share one LO timing (the 180 degree run 3.4 degrees off); the cause was not examined. Fed by it the drawn core's own bench gave a gap of 3.6 ps at tt and 1.6 ps at ff_cold, against 4.2 and 7.3 ps with the built divider (startup, sync and mixcore benches at single corners, extracted mixcore, schematic divider). A buffer second stage of 3/6 um lost the LO at ss_hot altogether.
+The first tries, down to the power-on reset, used clock devices at the node and reached 5.4 GHz at ss_hot at best; moving the clock devices to the rails and making them three times wider gave the 5.7 GHz of the later rows. The figures of the tries from the odd ring onwards come from plain ngspice decks with the block benches' loads, run at single corners outside signoff on 2026-12-24; the current-mode and single-phase rows are each the best of a family of sizings.
 
 Shaper
 ------
 
-Each divider output drives one driver: the fixed 2/4 um input inverter and an 8/14 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND whose series NMOS are 5.5 um on the input that starts the pulse (next to the output) and 9 um on the input that stops it, with a 1 um PMOS on the start input that only holds the NAND output between pulses and a strong 16 um PMOS on the stop input, followed by an inverter of 6.5/5.5 um that drives its two 3 um switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. Each driver feeds the start input of one gate and the stop input of the next, so all four drivers carry the same load. The gap comes from the pulse gate's thresholds: the weak start NMOS pulls the NAND output down only once the start input is well up, the strong stop PMOS pulls it up as soon as the stop input begins to fall, and the inverter's stronger NMOS gives it a low threshold, so each pulse starts late and ends early. With the sharp driver edges that skew grows about 2.2 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times. The 9 um stop NMOS brings the NAND output within 5 % of the rail at the ss corners.
+Each divider output drives one driver: the fixed 2/4 um input inverter and an 8/14 um inverter, which carries the 50 % signal with sharp edges to two pulse gates. Each pulse gate is a NAND whose series NMOS are 7.5 um on the input that starts the pulse (next to the output) and 9 um on the input that stops it, with a 1 um PMOS on the start input that only holds the NAND output between pulses and a strong 16 um PMOS on the stop input, followed by an inverter of 6.5/5.5 um that drives its two 3 um switch gates. lo0 = i and qb, which is NOR(ib, q); the other phases follow in order. Each driver feeds the start input of one gate and the stop input of the next, so all four drivers carry the same load. The gap comes from the pulse gate's thresholds: the weak start NMOS pulls the NAND output down only once the start input is well up, the strong stop PMOS pulls it up as soon as the stop input begins to fall, and the inverter's stronger NMOS gives it a low threshold, so each pulse starts late and ends early. With the sharp driver edges that skew grows about 2.2 times from tt to ss_hot, where a skew in the driver's own ratio grew three to six times. The 9 um stop NMOS brings the NAND output within 5 % of the rail at the ss corners.
 
 In a NAND the input whose rising edge starts the pulse drives the NMOS next to the output; the plan's rule for NOR gates (the starting input on the PMOS next to the output) becomes this rule for the NAND, and all four gates are built alike.
 
-.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs build/runs/shaper2 on 2026-12-23)
+.. list-table:: Shaper as built, extracted mixcore, ideal 50 % quadrature inputs with 35, 60 and 25 ps edges (bench shaper, runs build/runs/shaper4 on 2026-12-24)
    :header-rows: 1
 
    * - Corner
@@ -116,57 +152,60 @@ In a NAND the input whose rising edge starts the pulse drives the NMOS next to t
      - Switch gate least / greatest (V)
      - Power (mW)
    * - tt
-     - 9.37
-     - 0.195
-     - 34.5 / 14.4
-     - -0.03 / 1.24
-     - -0.03 / 1.29
-     - -0.06 / 1.30
-     - 2.94
-   * - ss_cold
-     - 18.8
-     - 0.162
-     - 43.9 / 20.6
-     - -0.06 / 1.18
-     - 0.03 / 1.19
-     - -0.11 / 1.12
-     - 2.25
-   * - ss_hot
-     - 20.9
-     - 0.152
-     - 49.0 / 24.2
-     - -0.04 / 1.15
-     - 0.05 / 1.19
-     - -0.08 / 1.05
-     - 2.21
-   * - ff_cold
-     - 7.06
+     - 3.75
      - 0.210
-     - 23.4 / 10.3
+     - 33.4 / 14.6
+     - -0.03 / 1.25
+     - -0.03 / 1.30
+     - -0.07 / 1.30
+     - 3.03
+   * - ss_cold
+     - 7.91
+     - 0.190
+     - 42.8 / 20.3
+     - -0.06 / 1.18
+     - 0.01 / 1.20
+     - -0.12 / 1.17
+     - 2.36
+   * - ss_hot
+     - 9.23
+     - 0.183
+     - 46.8 / 22.9
+     - -0.04 / 1.16
+     - 0.02 / 1.19
+     - -0.09 / 1.12
+     - 2.33
+   * - ff_cold
+     - 3.54
+     - 0.219
+     - 22.6 / 10.4
      - -0.03 / 1.37
-     - -0.05 / 1.41
+     - -0.04 / 1.40
      - -0.06 / 1.42
-     - 3.65
+     - 3.75
 
-At ss_hot the switch gates reach 1.05 V, 97 % of the 1.08 V supply, and at ss_cold 1.12 V; the NAND output falls to 0.05 V at ss_hot and 0.03 V at ss_cold, within the 5 % band. With 80 ps input edges at ss_hot (a scratch copy of the bench) the gap is 20.3 ps and the switch gate swings -0.08 to 1.05 V.
+The start NMOS grew from 5.5 to 7.5 um with the present divider, whose 65 ps edges at ss_hot are slower than the ideal inputs: fed by the divider, the drawn core's gap is 4.9 ps at tt and 3.4 ps at ss_cold (README, Results), and with ideal inputs it is under the plan's 5 ps at tt and ff_cold. The switch gates reach 1.12 V at ss_hot, 104 % of the supply, and the NAND output falls to 0.02 V there.
 
-.. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs build/runs/shaper2le on 2026-12-23)
+.. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs build/runs/shaper4 on 2026-12-24)
    :header-rows: 1
 
    * - Corner
      - Late: gap (ps) / duty / switch gate greatest (V)
      - Early: gap (ps) / duty / switch gate greatest (V)
    * - tt
-     - 7.43 / 0.200 / 1.30
-     - 7.85 / 0.190 / 1.30
+     - 1.79 / 0.214 / 1.30
+     - 2.13 / 0.205 / 1.30
+   * - ss_cold
+     - 6.24 / 0.196 / 1.18
+     - 7.38 / 0.185 / 1.17
    * - ss_hot
-     - 19.2 / 0.159 / 1.07
-     - 20.8 / 0.145 / 1.02
+     - 7.55 / 0.189 / 1.13
+     - 8.79 / 0.177 / 1.11
    * - ff_cold
-     - 5.15 / 0.215 / 1.42
-     - 5.34 / 0.205 / 1.42
+     - 1.63 / 0.224 / 1.42
+     - 1.81 / 0.215 / 1.42
 
-With early complements at ss_hot the switch gates peak at 1.020 V, 6 mV under the 5 % band, as the cut before this one did.
+With 5.5 um start NMOS and the same ideal inputs the gap was 9.4 ps at tt and 20.9 ps at ss_hot, but with early complements the switch gates peaked at 1.020 V at ss_hot, 6 mV under the 5 % band (runs build/runs/shaper2 and shaper2le on 2026-12-23).
 
 Shaper arrangements tried
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -257,36 +296,36 @@ Shares of the I/Q skew
 
 The skew bench (ovamix/skew.py, configuration sweeps/skew.toml, ``make skew``) runs the divider and mixcore schematics for 3.5 ns with the benches' clock and 500 ohm RF legs held at plus and minus 50 mV. The centre of each window is the centroid in time of its two switches' channel currents, so the switches' own threshold mismatch counts; the I/Q skew is the mean centre of the Q windows less that of the I windows, less T/4. For each seeded sample the bench runs five copies of the netlist: one with every transistor's mismatch, and one for each block with the kit's mismatch switch mm_ok=0 on every transistor outside it. A device with mm_ok=0 takes no random draw, so each is followed by a grounded twin that takes it and keeps the later devices' draws in step. Capacitor mismatch stays on and moves no window centre.
 
-.. list-table:: I/Q skew, sigma of 20 samples at tt, schematic (``make skew``; the present shaper at 10f019a, 284 s on three cores; the shaper before it at 841ebf1, 17.1 core-minutes)
+.. list-table:: I/Q skew, sigma of 20 samples at tt, schematic (``make skew``; the present divider and shaper, run build/runs/skew4 on 2026-12-24, on two cores; the pass-gate divider with the shaper of 10f019a, 284 s on three cores)
    :header-rows: 1
 
    * - Block
      - Budget (ps)
-     - Present shaper (ps)
-     - Shaper before (ps)
+     - Present divider (ps)
+     - Pass-gate divider (ps)
    * - divider latches and buffers
      - 0.5
+     - 0.63
      - 0.98
-     - 0.93
    * - drivers
      - 0.3
+     - 0.80
      - 0.95
-     - 0.91
    * - pulse gates
      - 0.4
+     - 0.33
      - 0.31
-     - 0.29
    * - switches
      - 0.2
      - 0.17
-     - 0.20
+     - 0.17
    * - all
      - 0.75
+     - 1.23
      - 1.66
-     - 1.58
    * - least gap, mean less and plus 3 sigma (ps)
      - at least 0
+     - -7.21 / 3.83
      - -9.09 / 6.52
-     - -7.87 / 7.55
 
-In every sample of the earlier run the four shares add to the skew with all mismatch within 0.12 ps. The drivers and the divider are each about three times their budget; which of their devices carry the share was not measured. With 1.66 ps of I/Q skew one sigma, the phase row's 3 sigma would be near 4.4 degrees against its 3 degrees. The gap under mismatch is negative in mean less 3 sigma because a sample's least of four gaps moves with these skews.
+The present divider sets its true and complement edges in matched stages from one clock edge, and its share fell from 0.98 to 0.63 ps; the drivers' share, 0.80 ps, is now the largest, and scratch runs with the pass-gate divider and the mismatch of one driver stage at a time put 0.93 ps in the 2/4 um first stage and 0.30 ps in the 8/14 um stage. With 1.23 ps of I/Q skew one sigma the phase row's 3 sigma would be near 3.3 degrees against its 3 degrees. The gap under mismatch is negative in mean less 3 sigma because a sample's least of four gaps moves with these skews, and the nominal gap is under 5 ps at tt.

@@ -50,7 +50,8 @@ foreach file offset_plus.txt offset_minus.txt offset_cross.txt
   alterparam signi = $&plusi
   alterparam signq = $&plusq
   reset
-  tran 1p 13n 0 2p
+* 27 lo cycles: 3 skipped, 20 fitted, and room for a run whose divider slips once at its start
+  tran 1p 11n 0 2p
   let hi = v(xdut.hip) - v(xdut.hin)
   let hq = v(xdut.hqp) - v(xdut.hqn)
   let oi = v(ifip) - v(ifin)

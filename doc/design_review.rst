@@ -136,7 +136,7 @@ The first cut of the whole chain was reviewed on its netlists and on runs made a
    * - FC5
      - The phase error is 6.90 degrees at 3 sigma against 3 degrees.
      - Sharp full-swing edges and edge-setting devices sized for matching.
-     - Row iq_phase_error, run on the extracted core. Open: 3 sigma of 3.8 degrees with the present divider, whose matched output stages cut its share of the I/Q skew from 0.98 to 0.63 ps; the drivers' 0.80 ps is now the largest share (skew bench, LO chain, Shares of the I/Q skew).
+     - Row iq_phase_error, run on the extracted core. Open: 3 sigma of 3.5 degrees with the present divider, whose matched output stages cut its share of the I/Q skew from 0.98 to 0.63 ps; the drivers' 0.80 ps is now the largest share (skew bench, LO chain, Shares of the I/Q skew).
    * - FC6
      - 3.96 mW at tt against 4 mW.
      - Switches of 3/0.13 um (227 ohm) and hold capacitors of 14.2 pF; the shaper resized to 2.94 mW.

@@ -184,7 +184,7 @@ In a NAND the input whose rising edge starts the pulse drives the NMOS next to t
      - -0.06 / 1.42
      - 3.75
 
-The start NMOS grew from 5.5 to 7.5 um with the present divider, whose 65 ps edges at ss_hot are slower than the ideal inputs: fed by the divider, the drawn core's gap is 4.9 ps at tt and 3.4 ps at ss_cold (README, Results), and with ideal inputs it is under the plan's 5 ps at tt and ff_cold. The switch gates reach 1.12 V at ss_hot, 104 % of the supply, and the NAND output falls to 0.02 V there.
+The start NMOS grew from 5.5 to 7.5 um with the present divider, whose 65 ps edges at ss_hot are slower than the ideal inputs: fed by the divider, the whole circuit's gap is 3.8 ps at tt and 2.5 ps at ss_cold (README, Results), and with ideal inputs it is under the plan's 5 ps at tt and ff_cold. The switch gates reach 1.12 V at ss_hot, 104 % of the supply, and the NAND output falls to 0.02 V there.
 
 .. list-table:: The same with the complements ib and qb 2 ps late or 2 ps early against i and q (benches shaper_late and shaper_early, runs build/runs/shaper4 on 2026-12-24)
    :header-rows: 1

@@ -23,31 +23,31 @@ ovamix is the quadrature down-conversion mixer of a 2.45 GHz IEEE 802.15.4 low-I
 
 ## Results
 
-The figures below come from `signoff run signoff/ovamix.toml` in .ci/run on a fresh clone of 6da0a7b on 2026-12-24. mixcore is the extracted layout (capacitance only) and the divider, filters and bias are schematics, so a row marked "extracted" ran on the extracted core within a schematic chain; the rest ran on schematics. No block but mixcore is drawn, and the model is not built. A dash means that the bench had no value at that corner: at ss_cold and ss_hot the divider does not divide by two with a 4.9 GHz clock, so there is no divided LO. The offsets are the mean less and plus 3 sigma of 12 samples, taken from that run's folders.
+The figures below come from `signoff run signoff/ovamix.toml` in .ci/run on a fresh clone of e75f1f4 on 2026-12-24. mixcore is the extracted layout (capacitance only) and the divider, filters and bias are schematics, so a row marked "extracted" ran on the extracted core within a schematic chain; the rest ran on schematics. No block but mixcore is drawn, and the model is not built. The offsets and the phase error are the mean less and plus 3 sigma of their samples, as signoff prints them.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Conversion gain to the hold capacitors, sync.conv_gain_db | -3.5 dB min | extracted | -0.99 | - | - | -1.02 |
-| Gain to the outputs, sync.chain_gain_db | 16.5 dB min | extracted | 18.79 | - | - | 18.79 |
-| Least LO gap at 0.3 V, sync.lo_gap_ps | 0 ps min | extracted | 4.73 | - | - | 7.21 |
-| Duty at half swing, sync.duty | | extracted | 0.204 | - | - | 0.206 |
-| Improvement over a 50 % LO, improve.improvement_db | 2 dB min | extracted | 12.90 | | | |
-| I/Q phase error, 3 sigma of 20 samples, sync.iq_phase_err_deg | 3 deg max | extracted | -4.90 to 5.34 | | | |
-| Least gap, mean less 3 sigma of the same samples, sync.lo_gap_ps | 0 ps min | extracted | -5.70 | | | |
-| Offset I, 3 sigma of 12 samples about the mean, offset.offset_i_mv | 12 mV max | extracted | -2.6 to 4.6 | - | - | -2.4 to 4.7 |
-| Offset Q, 3 sigma of 12 samples about the mean, offset.offset_q_mv | 12 mV max | extracted | -3.5 to 2.1 | - | - | -4.0 to 2.0 |
+| Conversion gain to the hold capacitors, sync.conv_gain_db | -3.5 dB min | extracted | -0.96 | -0.82 | -0.90 | -1.07 |
+| Gain to the outputs, sync.chain_gain_db | 16.5 dB min | extracted | 18.81 | 18.99 | 18.84 | 18.73 |
+| Least LO gap at 0.3 V, sync.lo_gap_ps | 0 ps min | extracted | 3.84 | 2.51 | 6.62 | 3.88 |
+| Duty at half swing, sync.duty | | extracted | 0.207 | 0.205 | 0.194 | 0.214 |
+| Improvement over a 50 % LO, improve.improvement_db | 2 dB min | extracted | 12.46 | | | |
+| I/Q phase error, 3 sigma of 20 samples, sync.iq_phase_err_deg | 3 deg max | extracted | -3.46 to 3.40 | | | |
+| Least gap, mean less 3 sigma of the same samples, sync.lo_gap_ps | 0 ps min | extracted | -3.37 | | | |
+| Offset I, 3 sigma of 12 samples about the mean, offset.offset_i_mv | 12 mV max | extracted | -2.1 to 4.3 | -3.5 to 5.2 | -2.8 to 4.5 | -1.8 to 4.6 |
+| Offset Q, 3 sigma of 12 samples about the mean, offset.offset_q_mv | 12 mV max | extracted | -4.4 to 1.7 | -7.0 to 3.9 | -5.1 to 2.2 | -5.0 to 2.1 |
 | OTA phase margin, differential, ota.pm_dm_deg | 55 deg min | schematic | 77.7 | 73.8 | 75.9 | 79.2 |
 | OTA phase margin, common mode, ota.pm_cm_deg | 55 deg min | schematic | 74.0 | 74.9 | 74.8 | 73.1 |
-| LO start from the ramp, startup.lo_start_ns | 150 ns max | extracted | 86.9 | - | - | 83.7 |
+| LO start from the ramp, startup.lo_start_ns | 150 ns max | extracted | 83.7 | 96.7 | 97.1 | 83.3 |
 | Start-up, startup.settle_ns | 2000 ns max | extracted | 601 | 601 | 694 | 526 |
-| Supply power, sync.power_mw | 4 mW max | extracted | 4.55 | | | |
+| Supply power, sync.power_mw | 4 mW max | extracted | 4.76 | | | |
 | Filter gain, ota.filter_gain_i_db | 19.65 to 20.35 dB | schematic | 19.77 | 19.81 | 19.74 | 19.81 |
 | Filter pole, ota.filter_pole_i_mhz | 2.1 to 3.9 MHz | schematic | 2.96 | 2.49 | 2.39 | 3.76 |
 | Image rejection, model | 28 dB min | | not built | | | |
 | Model against transistors, model | 0.5 dB max | | not built | | | |
 | Noise figure, model, stretch | 12 dB max | | not built | | | |
 
-The Q filter's gain and pole equal the I filter's. At tt the sync bench also gives a hold time constant of 49.8 ns (a sampler bandwidth of 3.20 MHz) and an image rejection of 58.2 dB without mismatch. Block bench power_split, outside CI on the same netlists, gives 4.58 mW at tt: divider 0.97 mW, shaper and switch gates 2.92 mW, filters 0.66 mW and bias 0.02 mW. The drawn core, from `signoff run signoff/mixcore.toml` in the same CI run, passes DRC, LVS and extraction; it is 26,260 um2 with 619 fF of wiring, 6.4 fF of it on each RF node, and its own bench, fed by the divider cell, gives a gap of 4.85 ps at tt and 7.36 ps at ff_cold and no LO at ss_hot. The document LO chain gives the block figures of the divider and shaper and each block's share of the I/Q skew, Corner crossings gives the crossings, Measurement checks the fit against long runs and the offset of a mis-sized input device, and signoff/pending every open row with its reason.
+The Q filter's gain and pole equal the I filter's. At tt the sync bench also gives a hold time constant of 49.4 ns (a sampler bandwidth of 3.22 MHz) and an image rejection of 63.0 dB without mismatch. Block bench power_split, outside CI on the same netlists (run build/runs/power4), gives 4.76 mW at tt: divider 1.08 mW, shaper and switch gates 3.02 mW, filters 0.63 mW and bias 0.02 mW. The drawn core, from `signoff run signoff/mixcore.toml` in the same CI run, passes DRC, LVS and extraction; it is 26,260 um2 with 619 fF of wiring, 6.3 and 6.4 fF of it on the RF nodes, and its own bench, fed by the divider cell, gives a gap of 3.86 ps at tt, 6.55 ps at ss_hot and 4.06 ps at ff_cold. The document LO chain gives the block figures of the divider and shaper and each block's share of the I/Q skew, Corner crossings gives the crossings, Measurement checks the fit against long runs and the offset of a mis-sized input device, and signoff/pending every open row with its reason.
 
 ## Use
 

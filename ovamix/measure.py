@@ -125,7 +125,6 @@ def sample_hold(
     return Sampled(edges, state, amplitude, rf_phase, edges.times, values)
 
 
-
 def common_window(sampled: list[Sampled], runs: list[Waveform], what: str, minimum_cycles: int) -> list[Sampled]:
     # the runs share one clock, so they end together; a divider that starts a cycle later
     # in one run only moves that run's first lo edge, and the runs are compared from there
@@ -148,6 +147,7 @@ def common_window(sampled: list[Sampled], runs: list[Waveform], what: str, minim
     if min(counts) < minimum_cycles + 1:
         raise MeasurementError(f"{what} share {min(counts) - 1} whole lo cycles, need {minimum_cycles}")
     return kept
+
 
 def check_tau(tau: float, what: str, band=tau_band):
     if not band[0] <= tau <= band[1]:

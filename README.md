@@ -15,11 +15,11 @@ ovamix is the quadrature down-conversion mixer of a 2.45 GHz IEEE 802.15.4 low-I
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
-| ckp, ckn | input | 4.9 GHz differential clock, 0 to vdd |
+| ckp, ckn | input | 4.9 GHz differential clock, 0 to vdd. The results hold for 25 ps edges (0 to 100 %) behind 100 ohm a pin, 50 % duty and no skew between ckp and ckn. Slower edges narrow the gap at 0.3 V, which becomes an overlap at 0.3 V at ss_cold with a clock from kit inverters, though the gates still cross below the switch threshold. A skew between ckp and ckn adds I/Q phase error. |
 | rfp, rfn | input | RF at 2.45 GHz, DC-coupled, common mode 0 V |
 | ibias | input | 20 uA reference current drawn by the pin |
-| ifip, ifin | output | I channel, differential, common mode vdd/2 |
-| ifqp, ifqn | output | Q channel, differential, common mode vdd/2 |
+| ifip, ifin | output | I channel, differential, common mode vdd/2. Each output drives 1 pF to ground and each pair 1 Mohm, the load of every bench. The OTA is compensated by this load capacitance, and with unloaded outputs both of its loops fall below the specification's 55 degrees of phase margin. |
+| ifqp, ifqn | output | Q channel, differential, common mode vdd/2. The load and its phase margin are those of ifip and ifin. |
 
 ## Results
 
@@ -36,8 +36,8 @@ The figures below come from `signoff run signoff/ovamix.toml` in .ci/run on a fr
 | Least gap, mean less 3 sigma of the same samples, sync.lo_gap_ps | 0 ps min | extracted | -3.37 | | | |
 | Offset I, 3 sigma of 12 samples about the mean, offset.offset_i_mv | 12 mV max | extracted | -2.1 to 4.3 | -3.5 to 5.2 | -2.8 to 4.5 | -1.8 to 4.6 |
 | Offset Q, 3 sigma of 12 samples about the mean, offset.offset_q_mv | 12 mV max | extracted | -4.4 to 1.7 | -7.0 to 3.9 | -5.1 to 2.2 | -5.0 to 2.1 |
-| OTA phase margin, differential, ota.pm_dm_deg | 55 deg min | schematic | 77.7 | 73.8 | 75.9 | 79.2 |
-| OTA phase margin, common mode, ota.pm_cm_deg | 55 deg min | schematic | 74.0 | 74.9 | 74.8 | 73.1 |
+| OTA phase margin, differential, with 1 pF from each output to ground and 1 Mohm across each pair, ota.pm_dm_deg | 55 deg min | schematic | 77.7 | 73.8 | 75.9 | 79.2 |
+| OTA phase margin, common mode, with 1 pF from each output to ground and 1 Mohm across each pair, ota.pm_cm_deg | 55 deg min | schematic | 74.0 | 74.9 | 74.8 | 73.1 |
 | LO start from the ramp, startup.lo_start_ns | 150 ns max | extracted | 83.7 | 96.7 | 97.1 | 83.3 |
 | Start-up, startup.settle_ns | 2000 ns max | extracted | 601 | 601 | 694 | 526 |
 | Supply power, sync.power_mw | 4 mW max | extracted | 4.76 | | | |
